@@ -20,11 +20,15 @@ eref ref 0 vcmref 0 1
 xlgp gop ref 0 rppd w=1u l=9u b=0 m=1
 xlgn gon ref 0 rppd w=1u l=9u b=0 m=1
 
-* gm output stack, outputs driven 0.30 V per side at the sweep ends
+* gm output stack, outputs driven 0.40 V per side at the sweep ends
 * The inputs sit at VCMREF and the outputs are driven only differentially,
 * so the CMFB holds the common mode as it does in the filter.
 xout vdd 0 vcmref vcmref oop oon vdd vcmref vbp vbn vcp vbsh gm
-eod oop oon dm 0 0.75
+eod oop oon dm 0 1
+
+* gmbuf output stack, driven the same way
+xbout vdd 0 vcmref vcmref pop pon vcmref vbp vbn vcp vbsh gmbuf
+ebd pop pon dm 0 1
 
 * gmbuf into RL and 2 pF per side
 xdut vdd 0 inp inn bop bon vcmref vbp vbn vcp vbsh gmbuf
@@ -65,6 +69,12 @@ save @n.xout.xmc2p.nsg13_hv_pmos[vds] @n.xout.xmc2p.nsg13_hv_pmos[vdss]
 save @n.xout.xmc2n.nsg13_hv_pmos[vds] @n.xout.xmc2n.nsg13_hv_pmos[vdss]
 save @n.xout.xmcap.nsg13_hv_pmos[vds] @n.xout.xmcap.nsg13_hv_pmos[vdss]
 save @n.xout.xmcan.nsg13_hv_pmos[vds] @n.xout.xmcan.nsg13_hv_pmos[vdss]
+save @n.xbout.xmsp.nsg13_hv_nmos[vds] @n.xbout.xmsp.nsg13_hv_nmos[vdss]
+save @n.xbout.xmsn.nsg13_hv_nmos[vds] @n.xbout.xmsn.nsg13_hv_nmos[vdss]
+save @n.xbout.xmfp.nsg13_hv_nmos[vds] @n.xbout.xmfp.nsg13_hv_nmos[vdss]
+save @n.xbout.xmfn.nsg13_hv_nmos[vds] @n.xbout.xmfn.nsg13_hv_nmos[vdss]
+save @n.xbout.xmcap.nsg13_hv_pmos[vds] @n.xbout.xmcap.nsg13_hv_pmos[vdss]
+save @n.xbout.xmcan.nsg13_hv_pmos[vds] @n.xbout.xmcan.nsg13_hv_pmos[vdss]
 dc vdiff -0.8 0.8 0.02
 
 * followers: least V_SD - V_SDsat over the sweep
@@ -108,10 +118,26 @@ let o_gm = min(o_gm, vecmin(@n.xout.xmcap.nsg13_hv_pmos[vds] - @n.xout.xmcap.nsg
 let o_gm = min(o_gm, vecmin(@n.xout.xmcan.nsg13_hv_pmos[vds] - @n.xout.xmcan.nsg13_hv_pmos[vdss]))
 let output_gm_mv = 1000*o_gm
 
+* gmbuf output stack: sink, CMFB slave and cascode
+let o_buf = vecmin(@n.xbout.xmsp.nsg13_hv_nmos[vds] - @n.xbout.xmsp.nsg13_hv_nmos[vdss])
+let o_buf = min(o_buf, vecmin(@n.xbout.xmsn.nsg13_hv_nmos[vds] - @n.xbout.xmsn.nsg13_hv_nmos[vdss]))
+let o_buf = min(o_buf, vecmin(@n.xbout.xmfp.nsg13_hv_nmos[vds] - @n.xbout.xmfp.nsg13_hv_nmos[vdss]))
+let o_buf = min(o_buf, vecmin(@n.xbout.xmfn.nsg13_hv_nmos[vds] - @n.xbout.xmfn.nsg13_hv_nmos[vdss]))
+let o_buf = min(o_buf, vecmin(@n.xbout.xmcap.nsg13_hv_pmos[vds] - @n.xbout.xmcap.nsg13_hv_pmos[vdss]))
+let o_buf = min(o_buf, vecmin(@n.xbout.xmcan.nsg13_hv_pmos[vds] - @n.xbout.xmcan.nsg13_hv_pmos[vdss]))
+let output_gmbuf_mv = 1000*o_buf
+
+* every source and cascode of each cell over both sweeps
+let stack_gm_mv = min(sources_gm_mv, output_gm_mv)
+let stack_gmbuf_mv = min(sources_gmbuf_mv, output_gmbuf_mv)
+
 echo "margin_gm_mv = $&margin_gm_mv"
 echo "margin_gmbuf_mv = $&margin_gmbuf_mv"
 echo "sources_gm_mv = $&sources_gm_mv"
 echo "sources_gmbuf_mv = $&sources_gmbuf_mv"
 echo "output_gm_mv = $&output_gm_mv"
+echo "output_gmbuf_mv = $&output_gmbuf_mv"
+echo "stack_gm_mv = $&stack_gm_mv"
+echo "stack_gmbuf_mv = $&stack_gmbuf_mv"
 .endc
 .end
