@@ -13,6 +13,7 @@ dict for {target vtune} [bench::settings {15 30}] {
     set gain [dict get $data gain]
     set fc [measure::cutoff $freq $gain]
     bench::figure fc${target}_mhz [expr {$fc / 1e6}]
+    bench::figure gain${target}_db [measure::gain_db_at $freq $gain [expr {$fc / 100}]]
     bench::figure ripple${target}_db [measure::ripple $freq $gain $fc]
     if {$target == 30} {
         bench::figure atten30_db [measure::attenuation $freq $gain $fc 6]

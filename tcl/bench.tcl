@@ -62,9 +62,10 @@ proc bench::deck {title body {harness ""}} {
     return [join [concat $lines [list $body ".end" ""]] \n]
 }
 
-# Newton alone rarely finds the filter's operating point from zero, and the
-# transient fallback takes seconds. One operating point is therefore solved
-# first and its node voltages become the nodesets of every later deck.
+# Newton alone rarely finds the filter's operating point from zero, and
+# ngspice's transient fallback can leave it latched. The supply is therefore
+# ramped from 0 V once, and the node voltages at the end of the ramp become
+# the nodesets of every later deck.
 proc bench::anchor {{vtune ""}} {
     variable nodeset
     if {$vtune eq ""} {
@@ -72,17 +73,17 @@ proc bench::anchor {{vtune ""}} {
     }
     set body [string map [list @VTUNE@ $vtune] {
 .param vtune_set=@VTUNE@
-vvdd    VDD  0 dc {vdd}
+vvdd    VDD  0 dc {vdd} pwl(0 0 1u {vdd})
 vtest   TEST 0 dc 0
 vinp    srcp cm dc 0
 vinn    srcn cm dc 0
 
 .control
-op
+tran 2n 3u 0 10n uic
 wrnodev @RUN@.ic
 .endc
 }]
-    lassign [simulate anchor "rangmc operating point at VTUNE = $vtune V" $body] name
+    lassign [simulate anchor "rangmc supply ramp at VTUNE = $vtune V" $body] name
     set handle [open [file join [told DIR] $name.ic]]
     set text [read $handle]
     close $handle

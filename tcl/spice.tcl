@@ -9,8 +9,10 @@ namespace eval spice {
     variable program ngspice
 
     # Log lines that void a run. print only warns about a vector
-    # that does not exist, so that warning is an error here.
+    # that does not exist, so that warning is an error here. An operating
+    # point found by the transient fallback can hold a latched filter.
     variable errorPatterns {
+        {Transient op started}
         {Error}
         {error:}
         {(?i)timestep too small}

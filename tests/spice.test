@@ -176,6 +176,19 @@ test run-2.8 {non-zero exit fails} -setup {
     set spice::program $saved
 } -returnCodes error -match glob -result {*failed on deck divider*divider.log*}
 
+test run-2.11 {an operating point from the transient fallback fails} -setup {
+    set saved $spice::program
+    set spice::program [file join $scratch fallback.sh]
+    set handle [open $spice::program w]
+    puts $handle "#!/bin/sh\necho 'Note: Transient op started'\necho 'ratio = 0.75'"
+    close $handle
+    file attributes $spice::program -permissions 0755
+} -body {
+    spice::run [file join $scratch fallback] divider $divider
+} -cleanup {
+    set spice::program $saved
+} -returnCodes error -match glob -result {*divider.log line 1*Transient op started*}
+
 test run-2.9 {empty deck fails} -body {
     spice::run [file join $scratch empty] empty "  \n"
 } -returnCodes error -match glob -result {*deck empty is empty*}

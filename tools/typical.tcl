@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------------
 # typical.tcl
-# Every bench once at the typical corner, with times
+# Every bench at the typical corner, side by side
 # ----------------------------------------------------------------------------
 
 set config [lindex $argv 0]
@@ -21,23 +21,55 @@ if {$names eq ""} {
     exit 1
 }
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# Each bench has its own run folder and one ngspice at a time, so they all
+# start together and the job takes about as long as the longest bench.
+proc finish {name channel} {
+    global output began seconds failed pending
+    append output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set failed 1
+        append output($name) "\n$message"
+    }
+    set seconds($name) [expr {([clock milliseconds] - $began($name)) / 1000.0}]
+    incr pending -1
+}
+
 set failed 0
+set pending 0
+foreach name $names {
+    set output($name) ""
+    set began($name) [clock milliseconds]
+    set channel [open "|signoff sim [list $config] $name --corner tt -j 1 2>@1" r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish $name $channel]
+    incr pending
+}
+while {$pending > 0} {
+    vwait pending
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
 set table {}
 foreach name $names {
-    set began [clock milliseconds]
-    set status [catch {exec signoff sim $config $name --corner tt 2>@1} text]
-    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
-    puts "==== $name ([format %.0f $seconds] s)"
-    puts $text
-    if {$status} {
-        set failed 1
-    }
-    foreach line [split $text \n] {
+    puts "==== $name ([format %.0f $seconds($name)] s)"
+    puts [string trimright $output($name)]
+    foreach line [split $output($name) \n] {
         if {[regexp {^row (\w+), (.*)$} $line -> row result]} {
             lappend table [list $row $name $result]
         }
     }
-    lappend table [list "" $name [format "bench time %.0f s" $seconds]]
+    lappend table [list "" $name [format "bench time %.0f s" $seconds($name)]]
 }
 
 puts "\n==== Rows at the typical corner"
