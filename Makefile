@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/rangmc.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists test typical signoff pending check ktest clean
+.PHONY: all netlists test typical signoff pending check ktest crossings kspread clean
 
 all: netlists
 
@@ -57,6 +57,13 @@ check: netlists
 # Test-mode ratios K15 and K30 from the typical run
 ktest: netlists
 	tclsh tools/ktest.tcl $(CONFIG) benches/ktest.tcl
+
+# Records outside CI, committed with their generators
+crossings: netlists
+	tclsh tools/crossings.tcl tools/crossings.toml doc/records/crossings.md
+
+kspread: netlists
+	tclsh tools/kspread.tcl $(CONFIG) 10 doc/records/kspread.md
 
 clean:
 	rm -rf build

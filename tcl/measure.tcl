@@ -6,7 +6,7 @@
 namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
         cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
-        tian_loop_gain phase_margin noise_rms bisect
+        tian_loop_gain phase_margin noise_rms bisect spread
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -629,6 +629,24 @@ proc measure::noise_rms {freqs density {f1 ""} {f2 ""}} {
         set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
     }
     return [expr {sqrt($sum)}]
+}
+
+# ============================================================================
+# Spread of samples
+# ============================================================================
+
+# Mean and sample standard deviation of at least two values
+proc measure::spread {values} {
+    if {[llength $values] < 2} {
+        error "measure::spread: fewer than 2 values"
+    }
+    check_numbers measure::spread values $values
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}]]
 }
 
 # ============================================================================

@@ -795,6 +795,27 @@ test phase_margin-2.4 {unequal lengths fail} -body {
 } -returnCodes error -match glob -result {*unequal length*}
 
 # ============================================================================
+# spread
+# ============================================================================
+
+test spread-1.1 {mean and sample sigma of a known set} -body {
+    set result [measure::spread {2 4 4 4 5 5 7 9}]
+    list [dict get $result mean] [format %.6f [dict get $result sigma]]
+} -result {5.0 2.138090}
+
+test spread-1.2 {the order of the values does not matter} -body {
+    expr {[measure::spread {0.9 0.8}] eq [measure::spread {0.8 0.9}]}
+} -result 1
+
+test spread-2.1 {one value fails} -body {
+    measure::spread {0.89}
+} -returnCodes error -match glob -result {*fewer than 2*}
+
+test spread-2.2 {a garbled value fails} -body {
+    measure::spread {0.89 nan 0.88}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ============================================================================
 # noise_rms
 # ============================================================================
 

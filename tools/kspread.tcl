@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# kspread.tcl
+# Test-mode ratios under mismatch, as a record
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+
+lassign $argv config samples output
+if {$config eq "" || ![string is integer -strict $samples] || $samples < 2 || $output eq ""} {
+    puts stderr "usage: tclsh tools/kspread.tcl CONFIG SAMPLES OUTPUT"
+    exit 2
+}
+
+# A failing row is a result here, so the exit status of signoff sim is not
+# used; each sample's figures are read from its own run log.
+catch {exec signoff sim $config testmode --corner tt --samples $samples -j [exec nproc] 2>@1} text
+puts $text
+set folders [lsort -dictionary [glob -nocomplain -type d build/signoff/*.sim.testmode/spec/testmode/tt_sample_*]]
+if {[llength $folders] != $samples} {
+    puts stderr "expected $samples sample folders, found [llength $folders]"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Samples
+# ----------------------------------------------------------------------------
+
+set table {}
+foreach folder $folders {
+    set handle [open [file join $folder run.log]]
+    set log [read $handle]
+    close $handle
+    set entry [list [lindex [split [file tail $folder] _] end]]
+    foreach name {k15 k30 k15_dev_pct k30_dev_pct} {
+        if {[regexp -line "^$name = (\\S+)\$" $log -> value] && [string is double -strict $value]} {
+            lappend entry $value
+        } else {
+            lappend entry "no value"
+        }
+    }
+    lappend table $entry
+}
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+set handle [open $output w]
+puts $handle "# Test-mode ratios under mismatch"
+puts $handle ""
+puts $handle "This record is written by tools/kspread.tcl (make kspread), which runs the testmode bench of\
+    $config at tt with $samples fixed-seed mismatch samples through `signoff sim`, outside CI. It was\
+    made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from commit\
+    [exec git rev-parse --short HEAD], and every figure comes from the schematic. A sample that\
+    printed no figure is listed as such and left out of the statistics."
+puts $handle ""
+puts $handle "The samples are listed below, with the deviation from the committed K15 and K30."
+puts $handle ""
+puts $handle "| Sample | K15 | K30 | K15 deviation (%) | K30 deviation (%) |"
+puts $handle "|---|---|---|---|---|"
+foreach entry $table {
+    puts $handle "| [join $entry { | }] |"
+}
+puts $handle ""
+puts $handle "The spread of each ratio is given below."
+puts $handle ""
+puts $handle "| Ratio | Samples with a value | Mean | Sigma | Sigma over mean (%) |"
+puts $handle "|---|---|---|---|---|"
+foreach name {K15 K30} column {1 2} {
+    set values {}
+    foreach entry $table {
+        lappend values [lindex $entry $column]
+    }
+    set numbers [lsearch -all -inline -not -exact $values "no value"]
+    if {[llength $numbers] < 2} {
+        puts $handle "| $name | [llength $numbers] | - | - | - |"
+        continue
+    }
+    set result [measure::spread $numbers]
+    set mean [dict get $result mean]
+    set sigma [dict get $result sigma]
+    puts $handle [format "| %s | %d | %.5f | %.5f | %.3f |" $name [llength $numbers] $mean $sigma [expr {100 * $sigma / $mean}]]
+}
+close $handle
+puts "wrote $output"
