@@ -37,6 +37,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 6. **Plain operating point of the decks.** The power and offset decks started from an operating point that ngspice reached only by its transient fallback, and at tt it failed outright. They now ramp the supply from 0 V and read the settled values, as the function bench does.
 7. **Per-device noise totals.** ngspice's integrated total for a Verilog-A device (the kit's MOS and rppd) is wrong, 89.8 V for a resistor whose named sources give 31 uV. The noise bench sums each device's named sources itself.
 
+8. **Operating point by the transient fallback.** The tune deck's plain operating point needed ngspice's transient fallback, and at tt, 27 C and 3.3 V that fallback itself stopped with "timestep too small", so the run gave no value. The command benches' first operating point took the same path. Every whole-filter deck now takes its nodesets from the end of a 3 us supply ramp, after which Newton converges at once (1.5 s against 13 s), tune is a command bench on that anchor, and a log that shows the transient fallback voids the run.
+
 ## 4. Measurement procedures
 
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.
