@@ -72,3 +72,28 @@ foreach device [lrange [lsort -real -decreasing -index 1 $devices] 0 14] {
     regsub {\.n(sg13_\w+|\w+)$} $place {} place
     bench::note [format "noise of %-24s %8.1f uV" $place [expr {1e6 * $value}]]
 }
+
+# Shares of the output noise power, each device summed over both halves and
+# over the nine unit cells
+set total [expr {[dict get $totals ""] ** 2}]
+set groups [dict create]
+dict for {device sum} $power {
+    regsub {^n\.xdut\.} $device {} place
+    regsub {\.n(sg13_\w+|\w+)$} $place {} place
+    lassign [split $place .] instance name
+    if {$name eq ""} {
+        continue
+    }
+    regsub {^xg\w+$} $instance gm instance
+    regsub {[pn]$} $name {} name
+    set key $instance.$name
+    set previous [expr {[dict exists $groups $key] ? [dict get $groups $key] : 0.0}]
+    dict set groups $key [expr {$previous + $sum}]
+}
+set shares {}
+dict for {group sum} $groups {
+    lappend shares [list $group [expr {100 * $sum / $total}]]
+}
+foreach share [lrange [lsort -real -decreasing -index 1 $shares] 0 14] {
+    bench::note [format "share of %-20s %5.1f percent" {*}$share]
+}
