@@ -9,7 +9,7 @@ bias.sch
 Bias mirrors, cascode gate and VCMREF replica
 ------------------------------------------------------------} 0 -700 0 0 0.4 0.4 {}
 T {Units: pMOS w=8u l=0.5u ng=2 over 3 kOhm and nMOS w=4u l=1u over 4 kOhm, 50 uA each.
-The replica is one fifth of a gm half at equal current density.} 0 -560 0 0 0.25 0.25 {}
+The replica copies the local gates of a gm half and one tenth of its top.} 0 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=IREF}
@@ -104,68 +104,130 @@ C {devices/lab_pin.sym} 420 920 0 0 {name=l51 lab=scs}
 C {devices/lab_pin.sym} 420 980 0 0 {name=l52 lab=VSS}
 
 T {-------- VCMREF follower replica --------} 900 400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1020 500 0 0 {name=RTR w=1.6u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1020 470 0 0 {name=l53 lab=VDD}
-C {devices/lab_pin.sym} 1020 530 0 0 {name=l54 lab=str}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 650 0 0 {name=MTR l=1u w=36.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 650 0 0 {name=l55 lab=VBP}
-C {devices/lab_pin.sym} 1020 650 0 0 {name=l56 lab=VDD}
-C {devices/lab_pin.sym} 1020 620 0 0 {name=l57 lab=str}
-C {devices/lab_pin.sym} 1020 680 0 0 {name=l58 lab=ar}
-T {one fifth of MTP} 1060 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 650 0 0 {name=MCR l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1280 650 0 0 {name=l59 lab=VCP}
-C {devices/lab_pin.sym} 1320 650 0 0 {name=l60 lab=VDD}
-C {devices/lab_pin.sym} 1320 620 0 0 {name=l61 lab=ar}
-C {devices/lab_pin.sym} 1320 680 0 0 {name=l62 lab=VSS}
-T {one fifth of MCAP, holds ar at the level of node A} 1360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M2R l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l63 lab=gr}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1020 770 0 0 {name=l65 lab=ar}
-C {devices/lab_pin.sym} 1020 830 0 0 {name=l66 lab=xr}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 950 0 0 {name=M1R l=0.5u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 950 0 0 {name=l67 lab=VCMREF}
-C {devices/lab_pin.sym} 1020 950 0 0 {name=l68 lab=xr}
-C {devices/lab_pin.sym} 1020 920 0 0 {name=l69 lab=xr}
-C {devices/lab_pin.sym} 1020 980 0 0 {name=l70 lab=d1r}
-T {Gate 26 mV above the drain (ROFF), which centres M1 and M2
-of every cell in their window at tt.} 1060 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 850 0 0 {name=RLR w=1u l=54u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1300 820 0 0 {name=l71 lab=gr}
-C {devices/lab_pin.sym} 1300 880 0 0 {name=l72 lab=d1r}
-C {sg13g2_pr/rppd.sym} 1620 500 0 0 {name=RLRS w=1u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1620 470 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 1620 530 0 0 {name=l74 lab=slr}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 650 0 0 {name=MLR l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 650 0 0 {name=l75 lab=VBSH}
-C {devices/lab_pin.sym} 1620 650 0 0 {name=l76 lab=VDD}
-C {devices/lab_pin.sym} 1620 620 0 0 {name=l77 lab=slr}
-C {devices/lab_pin.sym} 1620 680 0 0 {name=l78 lab=gr}
-T {same VBSH unit and 14 kOhm as the cell} 1660 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MBR l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1100 0 0 {name=l79 lab=VBN}
-C {devices/lab_pin.sym} 1020 1100 0 0 {name=l80 lab=VSS}
-C {devices/lab_pin.sym} 1020 1070 0 0 {name=l81 lab=d1r}
-C {devices/lab_pin.sym} 1020 1130 0 0 {name=l82 lab=sbr}
-T {three units: M1R, the shift and the offset current} 1060 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 1250 0 0 {name=RBR w=3u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1020 1220 0 0 {name=l83 lab=sbr}
-C {devices/lab_pin.sym} 1020 1280 0 0 {name=l84 lab=VSS}
-
-C {sg13g2_pr/rppd.sym} 1300 1100 0 0 {name=ROFF w=1u l=2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1300 1070 0 0 {name=l117 lab=VCMREF}
-C {devices/lab_pin.sym} 1300 1130 0 0 {name=l118 lab=d1r}
-T {530 Ohm at 50 uA} 1340 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1620 850 0 0 {name=RPO w=1u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
-C {devices/lab_pin.sym} 1620 820 0 0 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 1620 880 0 0 {name=l120 lab=spo}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1000 0 0 {name=MPO l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 1000 0 0 {name=l121 lab=VBP}
-C {devices/lab_pin.sym} 1620 1000 0 0 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 1620 970 0 0 {name=l123 lab=spo}
-C {devices/lab_pin.sym} 1620 1030 0 0 {name=l124 lab=VCMREF}
-T {pMOS unit, offset current} 1660 990 0 0 0.2 0.2 {}
+T {VCMREF is placed so that M2 of every cell keeps about 40 mV at the top of
+its window at slow. M2R replaces M2 at 0.46 uA/um, where its V_SG falls with
+temperature and process about as fast as the cell's headroom above X does.} 900 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2500 0 0 {name=RNQR w=1u l=57u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 420 2470 0 0 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 420 2530 0 0 {name=l202 lab=snqr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2650 0 0 {name=MNQR l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2650 0 0 {name=l203 lab=VBP}
+C {devices/lab_pin.sym} 420 2650 0 0 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 420 2620 0 0 {name=l205 lab=snqr}
+C {devices/lab_pin.sym} 420 2680 0 0 {name=l206 lab=vbr}
+T {copy of MNQ and MNO in the cell} 460 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2800 0 0 {name=MNOR l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l207 lab=vbr}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l209 lab=vbr}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l210 lab=snor}
+C {sg13g2_pr/rppd.sym} 420 2950 0 0 {name=RNOR w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 420 2920 0 0 {name=l211 lab=snor}
+C {devices/lab_pin.sym} 420 2980 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/rppd.sym} 720 2500 0 0 {name=RTRD w=0.5u l=24u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 720 2470 0 0 {name=l213 lab=VDD}
+C {devices/lab_pin.sym} 720 2530 0 0 {name=l214 lab=strd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2650 0 0 {name=MTRD l=1u w=6.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 2650 0 0 {name=l215 lab=vtr}
+C {devices/lab_pin.sym} 720 2650 0 0 {name=l216 lab=VDD}
+C {devices/lab_pin.sym} 720 2620 0 0 {name=l217 lab=strd}
+C {devices/lab_pin.sym} 720 2680 0 0 {name=l218 lab=vtr}
+T {copy of MTR, RVP and MTS: vcr is the vcl of the cells} 760 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 2800 0 0 {name=RVPR w=0.5u l=130u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 720 2770 0 0 {name=l219 lab=vtr}
+C {devices/lab_pin.sym} 720 2830 0 0 {name=l220 lab=vcr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2950 0 0 {name=MTSR l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 2950 0 0 {name=l221 lab=vbr}
+C {devices/lab_pin.sym} 720 2950 0 0 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 720 2920 0 0 {name=l223 lab=vcr}
+C {devices/lab_pin.sym} 720 2980 0 0 {name=l224 lab=stsr}
+C {sg13g2_pr/rppd.sym} 720 3100 0 0 {name=RTSR w=0.5u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 720 3070 0 0 {name=l225 lab=stsr}
+C {devices/lab_pin.sym} 720 3130 0 0 {name=l226 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1020 500 0 0 {name=RTR w=1.77u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=l227 lab=VDD}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=l228 lab=str}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 650 0 0 {name=MTR l=1u w=57u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 650 0 0 {name=l229 lab=vtr}
+C {devices/lab_pin.sym} 1020 650 0 0 {name=l230 lab=VDD}
+C {devices/lab_pin.sym} 1020 620 0 0 {name=l231 lab=str}
+C {devices/lab_pin.sym} 1020 680 0 0 {name=l232 lab=ar}
+T {MTP over 9.6, for MCR and M2R together} 1060 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 650 0 0 {name=MCR l=0.5u w=21u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 650 0 0 {name=l233 lab=vcr}
+C {devices/lab_pin.sym} 1320 650 0 0 {name=l234 lab=VDD}
+C {devices/lab_pin.sym} 1320 620 0 0 {name=l235 lab=ar}
+C {devices/lab_pin.sym} 1320 680 0 0 {name=l236 lab=VSS}
+T {MCAP at its standing density: ar sits at the level of node A} 1360 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M2R l=0.5u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l237 lab=gr}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l238 lab=VDD}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l239 lab=ar}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l240 lab=xr}
+T {0.46 uA/um: V_SG tracks the headroom of M2 over temperature} 1060 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 950 0 0 {name=M1R l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 950 0 0 {name=l241 lab=VCMREF}
+C {devices/lab_pin.sym} 1020 950 0 0 {name=l242 lab=xr}
+C {devices/lab_pin.sym} 1020 920 0 0 {name=l243 lab=xr}
+C {devices/lab_pin.sym} 1020 980 0 0 {name=l244 lab=VCMREF}
+T {M1 at its own density, 25 uA; diode, so VCMREF is its drain} 1060 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 850 0 0 {name=RLR w=1u l=68u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1300 820 0 0 {name=l245 lab=gr}
+C {devices/lab_pin.sym} 1300 880 0 0 {name=l246 lab=VCMREF}
+T {0.40 V at slow from the fixed 25 uA, more where VBSH is strong} 1340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1620 500 0 0 {name=RSBR w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1620 470 0 0 {name=l247 lab=VDD}
+C {devices/lab_pin.sym} 1620 530 0 0 {name=l248 lab=ssbr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 650 0 0 {name=MSBR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l249 lab=VBP}
+C {devices/lab_pin.sym} 1620 650 0 0 {name=l250 lab=VDD}
+C {devices/lab_pin.sym} 1620 620 0 0 {name=l251 lab=ssbr}
+C {devices/lab_pin.sym} 1620 680 0 0 {name=l252 lab=gr}
+T {half VBP unit, fixed part of the shift} 1660 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 500 0 0 {name=RLRS w=1u l=76u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1920 470 0 0 {name=l253 lab=VDD}
+C {devices/lab_pin.sym} 1920 530 0 0 {name=l254 lab=slr}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 650 0 0 {name=MLR l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 650 0 0 {name=l255 lab=VBSH}
+C {devices/lab_pin.sym} 1920 650 0 0 {name=l256 lab=VDD}
+C {devices/lab_pin.sym} 1920 620 0 0 {name=l257 lab=slr}
+C {devices/lab_pin.sym} 1920 680 0 0 {name=l258 lab=gr}
+T {VBSH part: lowers VCMREF where the threshold is low
+or VDD is high, which keeps M2 in the window at fast} 1960 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MBR l=1u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1100 0 0 {name=l259 lab=VBN}
+C {devices/lab_pin.sym} 1020 1100 0 0 {name=l260 lab=VSS}
+C {devices/lab_pin.sym} 1020 1070 0 0 {name=l261 lab=VCMREF}
+C {devices/lab_pin.sym} 1020 1130 0 0 {name=l262 lab=sbr}
+C {sg13g2_pr/rppd.sym} 1020 1250 0 0 {name=RBR w=1.1u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1020 1220 0 0 {name=l263 lab=sbr}
+C {devices/lab_pin.sym} 1020 1280 0 0 {name=l264 lab=VSS}
+T {1.1 units: M1R and the fixed shift current} 1060 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 850 0 0 {name=RLRQ w=1u l=76u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1920 820 0 0 {name=l265 lab=VDD}
+C {devices/lab_pin.sym} 1920 880 0 0 {name=l266 lab=slrq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 1000 0 0 {name=MLRQ l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1000 0 0 {name=l267 lab=VBSH}
+C {devices/lab_pin.sym} 1920 1000 0 0 {name=l268 lab=VDD}
+C {devices/lab_pin.sym} 1920 970 0 0 {name=l269 lab=slrq}
+C {devices/lab_pin.sym} 1920 1030 0 0 {name=l270 lab=shr}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1150 0 0 {name=MSHR l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1150 0 0 {name=l271 lab=shr}
+C {devices/lab_pin.sym} 1920 1150 0 0 {name=l272 lab=VSS}
+C {devices/lab_pin.sym} 1920 1120 0 0 {name=l273 lab=shr}
+C {devices/lab_pin.sym} 1920 1180 0 0 {name=l274 lab=sshr}
+C {sg13g2_pr/rppd.sym} 1920 1300 0 0 {name=RSHR w=1u l=20u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1920 1270 0 0 {name=l275 lab=sshr}
+C {devices/lab_pin.sym} 1920 1330 0 0 {name=l276 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1150 0 0 {name=MBSR l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 1150 0 0 {name=l277 lab=shr}
+C {devices/lab_pin.sym} 1620 1150 0 0 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} 1620 1120 0 0 {name=l279 lab=VCMREF}
+C {devices/lab_pin.sym} 1620 1180 0 0 {name=l280 lab=sbsr}
+C {sg13g2_pr/rppd.sym} 1620 1300 0 0 {name=RBSR w=1u l=20u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1620 1270 0 0 {name=l281 lab=sbsr}
+C {devices/lab_pin.sym} 1620 1330 0 0 {name=l282 lab=VSS}
+T {sinks the VBSH part again, so M2R keeps its current} 1660 1140 0 0 0.2 0.2 {}
 
 T {-------- VBSH --------} 2100 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2220 500 0 0 {name=RSHP w=0.5u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}

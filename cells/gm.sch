@@ -8,9 +8,11 @@ T {------------------------------------------------------------
 gm.sch
 Tunable unit transconductor with its own CMFB
 ------------------------------------------------------------} 0 -700 0 0 0.4 0.4 {}
-T {Sizes use one unit per branch: pMOS w=8u l=0.5u ng=2 over 3 kOhm and
-nMOS w=4u l=1u over 4 kOhm carry 50 uA, matching the diodes in bias.
-Each side of the core is 2.38 kOhm (rppd w=1u l=9u), so G = 0.40 mS at VTUNE = VDD.
+T {The 3.0 V stack is budgeted in the stack note of the doc folder. The top sources,
+the folding cascodes and the follower and output sinks run from local gates
+(vtp, vcl, vbo, vcn) at low current density, so each keeps 20 mV of margin with
+0.40 V of swing per side at X and at the output at every corner.
+Each side of the core is 2.44 kOhm (rppd w=1u l=9.2u), so G = 0.40 mS at VTUNE = VDD.
 Both output branches are double cascodes, so the output conductance stays
 below 1 uS per side over the whole tuning range at tt.} 0 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
@@ -27,59 +29,59 @@ C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=VCP}
 C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=VBSH}
 
 T {-------- follower, INP side (drives OUTN) --------} 300 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=8u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=17u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=stp}
-T {2 I_B = 500 uA, 0.15 V drop keeps the top source in saturation at 3.0 V} 460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=MTP l=1u w=182u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=VBP}
+T {0.07 V at 460 uA: the local gate vtp sets the current, this drop only matches MTR} 460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=MTP l=1u w=546u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=vtp}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l5 lab=stp}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l6 lab=ap}
-T {l=1u, width set for 475 uA: at l=0.5u its gds at node A took 8 % of the signal current} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {l=1u for low gds at node A; wide for 0.17 V to 0.24 V of V_SDsat} 460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l9 lab=ap}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l10 lab=xp}
-T {wide for low V_SDsat at the top of the X window} 460 290 0 0 0.2 0.2 {}
+T {wide for 0.26 V of V_SDsat at 360 uA, the top of the X window; 50 fF on X} 460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 450 0 0 {name=M1P l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 450 0 0 {name=l11 lab=INP}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l14 lab=d1p}
-T {own well tied to X; wide for low V_SG, which sets VCMREF} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=54u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {own well tied to X; 195 uA, not more width, keeps V_SG down and C_X small} 460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=88u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {14 kOhm: 0.69 V shift at tt, M2 gate above M1 drain} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+T {23 kOhm: 0.86 V shift at slow, 1.13 V at tt, 1.45 V at fast} 740 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=16u l=16u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RLP w=1u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RLP w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l20 lab=slp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 150 0 0 {name=MLP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 150 0 0 {name=MLP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 150 0 0 {name=l21 lab=VBSH}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l23 lab=slp}
 C {devices/lab_pin.sym} 720 180 0 0 {name=l24 lab=gp}
-T {VBSH unit, 50 uA at tt, rises with VDD and falls with Vt} 760 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l25 lab=VBN}
+T {half VBSH unit: the part of the shift that rises with VDD and falls with Vt} 760 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=1u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l25 lab=vbo}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l27 lab=d1p}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l28 lab=sbp}
-T {six units: I_B plus the shift current} 460 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=6u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {on vbo at the density of MNO: 0.12 V drop leaves d1 room at the top of the window} 460 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=7u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l29 lab=sbp}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l31 lab=VCP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l31 lab=vcl}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l33 lab=ap}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l34 lab=kp}
-T {wide for a small swing at A, which widens the X window; R_A about 0.75 kOhm} 1060 290 0 0 0.2 0.2 {}
+T {wide and 270 uA standing for a small swing at A; R_A about 0.45 kOhm} 1060 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 450 0 0 {name=MC2P l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 450 0 0 {name=l200 lab=vcq}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l201 lab=VDD}
@@ -88,15 +90,15 @@ C {devices/lab_pin.sym} 1020 480 0 0 {name=l203 lab=OUTN}
 T {second cascode: hides the fall of R_A when MTUNE is on (Highly Linear Tunable CMOS Gm-C Low-Pass Filter, Section III-A)} 1060 440 0 0 0.2 0.2 {}
 
 T {-------- follower, INN side (drives OUTP) --------} 1500 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1620 0 0 0 {name=RTN w=8u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1620 0 0 0 {name=RTN w=17u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l36 lab=stn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 150 0 0 {name=MTN l=1u w=182u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 150 0 0 {name=l37 lab=VBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 150 0 0 {name=MTN l=1u w=546u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=l37 lab=vtp}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 1620 120 0 0 {name=l39 lab=stn}
 C {devices/lab_pin.sym} 1620 180 0 0 {name=l40 lab=an}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=M2N l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=M2N l=0.5u w=160u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l41 lab=gn}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l43 lab=an}
@@ -106,31 +108,31 @@ C {devices/lab_pin.sym} 1580 450 0 0 {name=l45 lab=INN}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l46 lab=xn}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
-C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=54u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=88u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
-C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=16u l=16u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1850 270 0 0 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 1850 330 0 0 {name=l52 lab=d1n}
-T {bypass: the shift is DC only} 1940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RLN w=1u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {bypass: the shift is DC only; 16 um keeps the follower phase flat to 100 MHz} 1940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RLN w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l54 lab=sln}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 150 0 0 {name=MLN l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 150 0 0 {name=MLN l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1880 150 0 0 {name=l55 lab=VBSH}
 C {devices/lab_pin.sym} 1920 150 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 1920 120 0 0 {name=l57 lab=sln}
 C {devices/lab_pin.sym} 1920 180 0 0 {name=l58 lab=gn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MBN l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l59 lab=VBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MBN l=1u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l59 lab=vbo}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l61 lab=d1n}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l62 lab=sbn}
-C {sg13g2_pr/rppd.sym} 1620 750 0 0 {name=RBN w=6u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1620 750 0 0 {name=RBN w=7u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l63 lab=sbn}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MCAN l=0.5u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l65 lab=VCP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MCAN l=0.5u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l65 lab=vcl}
 C {devices/lab_pin.sym} 2220 300 0 0 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 2220 270 0 0 {name=l67 lab=an}
 C {devices/lab_pin.sym} 2220 330 0 0 {name=l68 lab=kn}
@@ -141,69 +143,69 @@ C {devices/lab_pin.sym} 2220 420 0 0 {name=l206 lab=kn}
 C {devices/lab_pin.sym} 2220 480 0 0 {name=l207 lab=OUTP}
 
 T {-------- core resistor and tuning --------} 300 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RCP w=1u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RCP w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l69 lab=xp}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l70 lab=rmid}
-C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RCN w=1u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RCN w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l71 lab=xn}
 C {devices/lab_pin.sym} 620 1030 0 0 {name=l72 lab=rmid}
-T {R = 2.38 kOhm each, midpoint left open} 460 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MTUNE l=0.5u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R = 2.44 kOhm each, midpoint left open: G = 0.40 mS at tt} 460 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MTUNE l=0.5u w=44u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l73 lab=VTUNE}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l75 lab=ap}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l76 lab=an}
-T {alpha = 0.21 at VTUNE = 0 with the wider MCAP, off at VTUNE = VDD} 960 990 0 0 0.2 0.2 {}
+T {alpha = 0.22 at VTUNE = 0 against the lower R_A, off at VTUNE = VDD} 960 990 0 0 0.2 0.2 {}
 
 T {-------- output sinks --------} 300 1200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MNCP l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MNCP l=0.5u w=360u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l77 lab=vcn}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l79 lab=OUTP}
 C {devices/lab_pin.sym} 420 1330 0 0 {name=l80 lab=snp}
-T {cascode for sink and CMFB slave; wide for 0.2 V of V_DSsat at the low output end} 460 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1450 0 0 {name=MSP l=1u w=88u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {l=0.5u and wide: 0.12 V to 0.17 V of V_DSsat at the low output end} 460 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1450 0 0 {name=MSP l=1u w=108u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1450 0 0 {name=l81 lab=vbo}
 C {devices/lab_pin.sym} 420 1450 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l83 lab=snp}
 C {devices/lab_pin.sym} 420 1480 0 0 {name=l84 lab=ssp}
-T {17.6 times MNO: 175 uA, the CMFB adds about 50 uA} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=RSP w=4u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {at the density of MNO, 120 uA; the CMFB slave carries the rest} 460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=RSP w=4.1u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l85 lab=ssp}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l86 lab=VSS}
-T {0.15 V: the sink noise current goes as I over this drop, the cascode takes the rest} 460 1590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1450 0 0 {name=MFP l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.10 V, the drop of RNO: the output stack has no room for more} 460 1590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1450 0 0 {name=MFP l=1u w=144u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 1450 0 0 {name=l87 lab=cmc}
 C {devices/lab_pin.sym} 720 1450 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l89 lab=snp}
 C {devices/lab_pin.sym} 720 1480 0 0 {name=l90 lab=sfp}
-T {equal to MD} 760 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RFP w=1u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {three times MD: 150 uA, so the CMFB holds the common mode within 20 mV} 760 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RFP w=3u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 720 1570 0 0 {name=l91 lab=sfp}
 C {devices/lab_pin.sym} 720 1630 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1300 0 0 {name=MNCN l=1u w=120u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1300 0 0 {name=MNCN l=0.5u w=360u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1300 0 0 {name=l93 lab=vcn}
 C {devices/lab_pin.sym} 1020 1300 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 1020 1270 0 0 {name=l95 lab=OUTN}
 C {devices/lab_pin.sym} 1020 1330 0 0 {name=l96 lab=snn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1450 0 0 {name=MSN l=1u w=88u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1450 0 0 {name=MSN l=1u w=108u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1450 0 0 {name=l97 lab=vbo}
 C {devices/lab_pin.sym} 1020 1450 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 1020 1420 0 0 {name=l99 lab=snn}
 C {devices/lab_pin.sym} 1020 1480 0 0 {name=l100 lab=ssn}
-C {sg13g2_pr/rppd.sym} 1020 1600 0 0 {name=RSN w=4u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1020 1600 0 0 {name=RSN w=4.1u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1020 1570 0 0 {name=l208 lab=ssn}
 C {devices/lab_pin.sym} 1020 1630 0 0 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1450 0 0 {name=MFN l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1450 0 0 {name=MFN l=1u w=144u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1450 0 0 {name=l210 lab=cmc}
 C {devices/lab_pin.sym} 1320 1450 0 0 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 1320 1420 0 0 {name=l212 lab=snn}
 C {devices/lab_pin.sym} 1320 1480 0 0 {name=l213 lab=sfn}
-C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=RFN w=1u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=RFN w=3u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1320 1570 0 0 {name=l214 lab=sfn}
 C {devices/lab_pin.sym} 1320 1630 0 0 {name=l215 lab=VSS}
 T {The sinks hang from the local vbo diode, not from VBN: a VBN sink needs 0.57 V,
-which leaves no room for the cascode with the output 0.3 V below VCMREF.} 1100 1660 0 0 0.2 0.2 {}
+which leaves no room for the cascode with the output 0.4 V below VCMREF.} 1100 1660 0 0 0.2 0.2 {}
 
 T {-------- CMFB --------} 300 1900 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 420 2000 0 0 {name=RSENP w=0.5u l=100u model=rhigh spiceprefix=X b=11 m=1 body=VSS}
@@ -240,16 +242,16 @@ C {devices/lab_pin.sym} 1520 2200 0 0 {name=l120 lab=VDD}
 C {devices/lab_pin.sym} 1520 2170 0 0 {name=l121 lab=tail}
 C {devices/lab_pin.sym} 1520 2230 0 0 {name=l122 lab=cmc}
 T {wide pair: 50 mV of CM error moves 20 uA} 1560 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2350 0 0 {name=MD l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2350 0 0 {name=MD l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 2350 0 0 {name=l123 lab=cmc}
 C {devices/lab_pin.sym} 1520 2350 0 0 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1520 2320 0 0 {name=l125 lab=cmc}
 C {devices/lab_pin.sym} 1520 2380 0 0 {name=l126 lab=sd}
-T {wide for 0.2 V of V_DSsat in MFP and MFN, mirrors 1:1} 1560 2340 0 0 0.2 0.2 {}
+T {diode of the slaves at their density, 50 uA} 1560 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1520 2500 0 0 {name=RD w=1u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1520 2470 0 0 {name=l127 lab=sd}
 C {devices/lab_pin.sym} 1520 2530 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2350 0 0 {name=MDS l=1u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2350 0 0 {name=MDS l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 2350 0 0 {name=l216 lab=cmd}
 C {devices/lab_pin.sym} 1220 2350 0 0 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 1220 2320 0 0 {name=l218 lab=cmd}
@@ -308,8 +310,8 @@ latch between G1 and G2 held. Inside the window it leaks a few pA at tt and
 node of the follower loop.} 2600 480 0 0 0.2 0.2 {}
 
 T {-------- cascode bias --------} 2600 900 0 0 0.3 0.3 {}
-T {Two 10 uA branches set the cascode gates locally, so the ports stay as they are.
-Noise on vcq, vcn and vbo is common to both halves and cancels at the outputs.} 2600 940 0 0 0.2 0.2 {}
+T {Four small branches set the local gates, so the ports stay as they are.
+Noise on vtp, vcl, vcq, vcn, vbo and shq is common to both halves and cancels at the outputs.} 2600 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 1050 0 0 {name=RNQ w=1u l=57u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1020 0 0 {name=l226 lab=VDD}
 C {devices/lab_pin.sym} 2720 1080 0 0 {name=l227 lab=snq}
@@ -319,17 +321,17 @@ C {devices/lab_pin.sym} 2720 1200 0 0 {name=l229 lab=VDD}
 C {devices/lab_pin.sym} 2720 1170 0 0 {name=l230 lab=snq}
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=l231 lab=vcn}
 T {one fifth of a pMOS unit, 10 uA} 2760 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 1350 0 0 {name=RVC w=0.5u l=60u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2720 1350 0 0 {name=RVC w=0.5u l=44u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1320 0 0 {name=l232 lab=vcn}
 C {devices/lab_pin.sym} 2720 1380 0 0 {name=l233 lab=vbo}
-T {31 kOhm: 0.33 V above vbo puts snp and snn 0.42 V above VSS} 2760 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1500 0 0 {name=MNO l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {23 kOhm: snp and snn sit at the saturation edge of MSP plus 40 mV to 75 mV} 2760 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1500 0 0 {name=MNO l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2680 1500 0 0 {name=l234 lab=vbo}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 2720 1470 0 0 {name=l236 lab=vbo}
 C {devices/lab_pin.sym} 2720 1530 0 0 {name=l237 lab=sno}
-T {sink reference at 0.2 V of overdrive, near the density of the cascodes} 2760 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 1650 0 0 {name=RNO w=1u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {sink reference at 1.1 uA/um, 0.11 V over RNO} 2760 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 1650 0 0 {name=RNO w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1620 0 0 {name=l238 lab=sno}
 C {devices/lab_pin.sym} 2720 1680 0 0 {name=l239 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3120 1050 0 0 {name=RQ w=0.5u l=200u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -342,12 +344,89 @@ C {devices/lab_pin.sym} 3120 1200 0 0 {name=l243 lab=VDD}
 C {devices/lab_pin.sym} 3120 1170 0 0 {name=l244 lab=sq}
 C {devices/lab_pin.sym} 3120 1230 0 0 {name=l245 lab=vcq}
 T {density and well of MC2P and MC2N} 3160 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1350 0 0 {name=MQS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 1350 0 0 {name=MQS l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3080 1350 0 0 {name=l246 lab=vbo}
 C {devices/lab_pin.sym} 3120 1350 0 0 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 3120 1320 0 0 {name=l248 lab=vcq}
 C {devices/lab_pin.sym} 3120 1380 0 0 {name=l249 lab=sqs}
-T {copy of MNO, 10 uA} 3160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 1500 0 0 {name=RQS w=1u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {copy of MNO, 11 uA} 3160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3120 1500 0 0 {name=RQS w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3120 1470 0 0 {name=l250 lab=sqs}
 C {devices/lab_pin.sym} 3120 1530 0 0 {name=l251 lab=VSS}
+
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RSBP w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l301 lab=ssbp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=MSBP l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 150 0 0 {name=l302 lab=VBP}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l303 lab=VDD}
+C {devices/lab_pin.sym} 1020 120 0 0 {name=l304 lab=ssbp}
+C {devices/lab_pin.sym} 1020 180 0 0 {name=l305 lab=gp}
+T {half VBP unit: the fixed part of the shift, 25 uA} 1060 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2220 0 0 0 {name=RSBN w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l307 lab=ssbn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 150 0 0 {name=MSBN l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 150 0 0 {name=l308 lab=VBP}
+C {devices/lab_pin.sym} 2220 150 0 0 {name=l309 lab=VDD}
+C {devices/lab_pin.sym} 2220 120 0 0 {name=l310 lab=ssbn}
+C {devices/lab_pin.sym} 2220 180 0 0 {name=l311 lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MBSP l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l312 lab=shq}
+C {devices/lab_pin.sym} 720 600 0 0 {name=l313 lab=VSS}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l314 lab=d1p}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l315 lab=sbsp}
+C {sg13g2_pr/rppd.sym} 720 750 0 0 {name=RBSP w=2.5u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 720 720 0 0 {name=l316 lab=sbsp}
+C {devices/lab_pin.sym} 720 780 0 0 {name=l317 lab=VSS}
+T {sinks the VBSH part of the shift, so M1 keeps 195 uA at every corner} 760 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 600 0 0 {name=MBSN l=1u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l318 lab=shq}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l320 lab=d1n}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l321 lab=sbsn}
+C {sg13g2_pr/rppd.sym} 1920 750 0 0 {name=RBSN w=2.5u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1920 720 0 0 {name=l322 lab=sbsn}
+C {devices/lab_pin.sym} 1920 780 0 0 {name=l323 lab=VSS}
+T {-------- top source and folding cascode gates --------} 3600 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3720 1050 0 0 {name=RTR w=0.5u l=24u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 3720 1020 0 0 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 3720 1080 0 0 {name=l325 lab=str}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1200 0 0 {name=MTR l=1u w=6.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3680 1200 0 0 {name=l326 lab=vtp}
+C {devices/lab_pin.sym} 3720 1200 0 0 {name=l327 lab=VDD}
+C {devices/lab_pin.sym} 3720 1170 0 0 {name=l328 lab=str}
+C {devices/lab_pin.sym} 3720 1230 0 0 {name=l329 lab=vtp}
+T {MTP over 84 at 5.6 uA, with RTP times 84 above it} 3760 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3720 1350 0 0 {name=RVP w=0.5u l=130u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 3720 1320 0 0 {name=l330 lab=vtp}
+C {devices/lab_pin.sym} 3720 1380 0 0 {name=l331 lab=vcl}
+T {68 kOhm: node A sits 0.39 V to 0.41 V below VDD, which leaves MTP its margin with A swinging} 3760 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1500 0 0 {name=MTS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3680 1500 0 0 {name=l332 lab=vbo}
+C {devices/lab_pin.sym} 3720 1500 0 0 {name=l333 lab=VSS}
+C {devices/lab_pin.sym} 3720 1470 0 0 {name=l334 lab=vcl}
+C {devices/lab_pin.sym} 3720 1530 0 0 {name=l335 lab=sts}
+T {half of MNO} 3760 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3720 1650 0 0 {name=RTS w=0.5u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 3720 1620 0 0 {name=l336 lab=sts}
+C {devices/lab_pin.sym} 3720 1680 0 0 {name=l337 lab=VSS}
+T {-------- shift current copy --------} 4300 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 4420 1050 0 0 {name=RLQ w=1u l=57u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 4420 1020 0 0 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 4420 1080 0 0 {name=l339 lab=slq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 1200 0 0 {name=MLQ l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4380 1200 0 0 {name=l340 lab=VBSH}
+C {devices/lab_pin.sym} 4420 1200 0 0 {name=l341 lab=VDD}
+C {devices/lab_pin.sym} 4420 1170 0 0 {name=l342 lab=slq}
+C {devices/lab_pin.sym} 4420 1230 0 0 {name=l343 lab=shq}
+T {two fifths of MLP} 4460 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 1350 0 0 {name=MSH l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4380 1350 0 0 {name=l344 lab=shq}
+C {devices/lab_pin.sym} 4420 1350 0 0 {name=l345 lab=VSS}
+C {devices/lab_pin.sym} 4420 1320 0 0 {name=l346 lab=shq}
+C {devices/lab_pin.sym} 4420 1380 0 0 {name=l347 lab=ssh}
+T {MBSP and MBSN copy it 2.5 times} 4460 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4420 1500 0 0 {name=RSH w=1u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 4420 1470 0 0 {name=l348 lab=ssh}
+C {devices/lab_pin.sym} 4420 1530 0 0 {name=l349 lab=VSS}
