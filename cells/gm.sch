@@ -55,7 +55,7 @@ C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=88u model=rppd spiceprefix=
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
 T {23 kOhm: 0.86 V shift at slow, 1.13 V at tt, 1.45 V at fast} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=16u l=16u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=32u l=32u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RLP w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -111,10 +111,10 @@ C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
 C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=88u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
-C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=16u l=16u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=32u l=32u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1850 270 0 0 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 1850 330 0 0 {name=l52 lab=d1n}
-T {bypass: the shift is DC only; 16 um keeps the follower phase flat to 100 MHz} 1940 340 0 0 0.2 0.2 {}
+T {bypass: the shift is DC only; 1.5 pF so that M2 sees d1 through it at high frequency} 1940 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RLN w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l54 lab=sln}

@@ -89,7 +89,7 @@ The main sizes and their reasons are listed below. Every other device keeps the 
 | MCAP, MCAN | w=240u l=0.5u ng=48 | R_A about 0.45 kOhm, so node A travels less |
 | MTUNE | w=44u l=0.5u ng=8 | alpha = 0.22 at VTUNE = 0 V against the lower R_A |
 | MBP, MBN | w=200u l=1u ng=40 | on vbo at the density of MNO, 220 uA |
-| CLSP, CLSN | w=16u l=16u | keeps the follower's phase at 100 MHz with the wider M2 |
+| CLSP, CLSN | w=32u l=32u | 1.5 pF, so the gate of the wider M2 follows d1 and the follower's crossover stays near 300 MHz |
 | MNCP, MNCN | w=360u l=0.5u ng=72 | V_DSsat 0.11 V to 0.17 V at 270 uA |
 | MSP, MSN | w=108u l=1u ng=20 | at the density of MNO, 120 uA |
 | MFP, MFN | w=144u l=1u ng=24 | three times MD, 150 uA, so the common mode holds within 20 mV |
@@ -106,12 +106,13 @@ The cell's small-signal figures before and after are listed below, from an AC an
 | alpha at VTUNE = 0 V | ff, 3.0 V, 125 C | 0.216 | 0.221 |
 | Output conductance per side | tt, VTUNE = 0 V to VDD | 0.32 uS to 0.38 uS | 0.54 uS to 0.62 uS |
 | C_X per side | tt | 117 fF | 141 fF |
-| Input capacitance per side | tt | 24 fF | 23 fF |
+| Phase of G at 30 MHz, VTUNE = VDD | tt | -3.2 degrees | -5.2 degrees |
+| Input capacitance per side | tt | 24 fF | 21 fF |
 | Output capacitance per side | tt | 246 fF | 343 fF |
-| Noise, VTUNE = VDD | tt | 11.7 pA/rtHz | 15.3 pA/rtHz |
+| Noise, VTUNE = VDD | tt | 11.7 pA/rtHz | 15.1 pA/rtHz |
 | Noise, VTUNE = 0 V | tt | 8.7 pA/rtHz | 11.5 pA/rtHz |
-| Noise, VTUNE = VDD | ff, 3.6 V, 125 C | 13.3 pA/rtHz | 17.8 pA/rtHz |
-| Noise, VTUNE = 0 V | ff, 3.6 V, 125 C | 9.7 pA/rtHz | 13.0 pA/rtHz |
+| Noise, VTUNE = VDD | ff, 3.6 V, 125 C | 13.3 pA/rtHz | 17.9 pA/rtHz |
+| Noise, VTUNE = 0 V | ff, 3.6 V, 125 C | 9.7 pA/rtHz | 12.9 pA/rtHz |
 | Supply current of one cell | tt | 1.168 mA | 1.162 mA |
 
-Note that the output capacitance rose by about 0.1 pF per side, mostly the wider MNCP, so the filter's node capacitors must be predistorted again. The noise rose because every source in the chain gave up degeneration for headroom. At tt the cell's Gamma is now about 35, with the largest shares in RBP (21 percent), RTP (20 percent) and MTP (15 percent).
+Note that the output capacitance rose by about 0.1 pF per side, mostly the wider MNCP, so the filter's node capacitors must be predistorted again. The noise rose because every source in the chain gave up degeneration for headroom. At tt the cell's Gamma is now about 35 (21 before), with the largest shares in RBP (21 percent), RTP (20 percent) and MTP (15 percent).
