@@ -51,10 +51,11 @@ C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l14 lab=d1p}
 T {own well tied to X; 195 uA, not more width, keeps V_SG down and C_X small} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=88u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=60u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {23 kOhm: 0.86 V shift at slow, 1.13 V at tt, 1.45 V at fast} 740 290 0 0 0.2 0.2 {}
+T {15.6 kOhm: 0.59 V at slow, 0.77 V at tt, 0.99 V at fast; no more, because the latch
+pull-downs turn on once an output rises far above d1} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=32u l=32u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
@@ -108,7 +109,7 @@ C {devices/lab_pin.sym} 1580 450 0 0 {name=l45 lab=INN}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l46 lab=xn}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
-C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=88u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=60u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
 C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=32u l=32u model=cap_cmim spiceprefix=X m=1}

@@ -11,17 +11,17 @@ The cell therefore runs each device of the chain at low current density from a l
 | vtp | MTR and RTR, 5.6 uA | MTP, MTN | top sources, 460 uA at tt with 0.07 V over RTP |
 | vcl | RVP below vtp, MTS | MCAP, MCAN | node A 0.39 V to 0.41 V below VDD |
 | vbo | MNQ into MNO and RNO, 11 uA | MBP, MSP, MTS, MQS | follower and output sinks, 0.11 V of degeneration |
-| vcn | RVC above vbo | MNCP, MNCN | output cascodes at the saturation edge of MSP plus 40 mV to 75 mV |
+| vcn | RVC above vbo | MNCP, MNCN | output cascodes, with MSP 55 mV to 115 mV out of triode at slow |
 | vcq | RQ, MQ, MQS | MC2P, MC2N | second cascodes, unchanged |
 | shq | MLQ into MSH | MBSP, MBSN | the VBSH part of the level-shift current |
 
 The port list is unchanged. VCP is no longer used inside gm, because node A now follows the local vtp rather than the bias cell's VCP generator, which still serves gmbuf.
 
-M1 carries a constant 195 uA (MBP less the fixed part of the shift current), so its V_SG is cut without a wider M1 and C_X stays small. MCAP carries the remaining 270 uA of the 460 uA top current standing, so node A moves by only 0.08 V to 0.12 V over the window. The level shift between M1's drain and M2's gate is RLS times two currents, a fixed 25 uA from VBP (MSBP) and a VBSH half unit (MLP) that rises with VDD and falls with the threshold. MBSP sinks a copy of the VBSH part again, so M1's current does not move with it. The shift is 0.86 V at slow and -40 C, 1.13 V at tt and 1.45 V at fast and 125 C.
+M1 carries a constant 195 uA (MBP less the fixed part of the shift current), so its V_SG is cut without a wider M1 and C_X stays small. MCAP carries the remaining 270 uA of the 460 uA top current standing, so node A moves by only 0.08 V to 0.12 V over the window. The level shift between M1's drain and M2's gate is RLS times two currents, a fixed 25 uA from VBP (MSBP) and a VBSH half unit (MLP) that rises with VDD and falls with the threshold. MBSP sinks a copy of the VBSH part again, so M1's current does not move with it. The shift is 0.59 V at slow and -40 C, 0.77 V at tt and 0.99 V at fast and 125 C. It is kept as small as M1 allows, because the latch pull-downs MLCP and MLCN turn on when an output rises far above d1. The outputs now sit at most 0.27 V above d1 at rest (fast, 125 C), where each pull-down leaks 0.17 uA at the top of the output swing.
 
 ## 2. Common-mode reference
 
-VCMREF comes from the replica in bias. It copies the cell's vbo and vtp/vcl branches, so its node ar follows node A. M2R, at 0.46 uA/um, carries 25 uA from ar to xr, and M1R, diode-connected at M1's density, drops from xr to VCMREF. The gate of M2R sits above VCMREF by RLR times a fixed 25 uA and a small VBSH current, and MBSR removes that VBSH current again. This places VCMREF about 40 mV below the level at which M2 of every cell would leave saturation at the top of its window at slow, and lower where the threshold is low or VDD is high, where the top has room to spare. The resulting VCMREF is listed below.
+VCMREF comes from the replica in bias. It copies the cell's vbo and vtp/vcl branches, so its node ar follows node A. M2R, at 0.46 uA/um, carries 25 uA from ar to xr, and M1R, diode-connected at M1's density, drops from xr to VCMREF. The gate of M2R sits above VCMREF by RLR times a fixed 25 uA and a small VBSH current, and MBSR removes that VBSH current again. This places VCMREF about 30 mV below the level at which M2 of every cell would leave saturation at the top of its window at slow, and lower where the threshold is low or VDD is high, where the top has room to spare. The resulting VCMREF is listed below.
 
 | Case | VCMREF |
 |---|---|
@@ -34,20 +34,21 @@ VCMREF comes from the replica in bias. It copies the cell's vbo and vtp/vcl bran
 
 ## 3. Budget
 
-The chain's terms at rest, and at the end of the swing that loads each term, are listed below in volts at VTUNE = VDD. The ss cases use res and cap wcs, and the ff case uses bcs. The swing is 0.40 V per side at X and at the output, 0.80 V in all. Margin is what is left for the four chain devices together.
+The chain's terms at rest, and at the end of the swing that loads each term, are listed below in volts at VTUNE = VDD. The ss cases use res and cap wcs, and the ff case uses bcs. The swing is 0.40 V per side at X and at the output, 0.80 V in all. Margin is what is left for the four chain devices together. The terms add to 3.0 V within a few millivolts, because each V_DSsat is read at the end of the swing that loads its device.
 
 | Term | ss -40 C | ss 27 C | ss 125 C | ff 125 C |
 |---|---|---|---|---|
 | RTP drop | 0.069 | 0.069 | 0.070 | 0.060 |
 | MTP V_SDsat | 0.167 | 0.195 | 0.236 | 0.234 |
-| Travel of node A over the window | 0.084 | 0.092 | 0.104 | 0.124 |
-| M2 V_SDsat at the top of the window | 0.197 | 0.221 | 0.259 | 0.269 |
-| M1 V_SG | 0.980 | 0.939 | 0.860 | 0.736 |
+| Travel of node A over the window | 0.085 | 0.093 | 0.105 | 0.123 |
+| M2 V_SDsat at the top of the window | 0.198 | 0.222 | 0.260 | 0.270 |
+| M1 V_SG | 0.983 | 0.943 | 0.865 | 0.741 |
 | Swing at X and at the output | 0.800 | 0.800 | 0.800 | 0.800 |
-| MNCP V_DSsat | 0.107 | 0.130 | 0.165 | 0.162 |
+| MNCP V_DSsat | 0.107 | 0.130 | 0.164 | 0.162 |
 | MSP V_DSsat | 0.146 | 0.168 | 0.204 | 0.202 |
 | RSP drop | 0.108 | 0.108 | 0.110 | 0.092 |
-| Margin of MTP, M2, MNCP and MSP together | 0.342 | 0.278 | 0.192 | 0.321 |
+| Output common-mode error | 0.006 | 0.010 | 0.014 | 0.007 |
+| Margin of MTP, M2, MNCP and MSP together | 0.334 | 0.267 | 0.176 | 0.315 |
 
 The ss and 125 C case is the narrowest. Against the first cut (0.61 V of margin for 0.80 V of swing plus node A's 0.18 V), the volts came from the top source (0.15 V to 0.07 V of drop and a wider device on its own gate), from node A (0.16 V to 0.10 V of travel at ss and 125 C), from M1's lower current, from the output sink's drop (0.16 V to 0.11 V) and from a shorter, wider MNCP.
 
@@ -57,24 +58,24 @@ Each device's V_DS minus V_DSsat is listed below in millivolts, with the input s
 
 | Device | ss -40 C | ss 27 C | ss 125 C | ff 125 C |
 |---|---|---|---|---|
-| MTP, X low | 124 | 97 | 57 | 28 |
-| MTP, X high | 208 | 189 | 161 | 152 |
-| M2, X low | 1010 | 1014 | 1024 | 972 |
-| M2, X high | 42 | 37 | 35 | -59 |
-| M1, X low | 481 | 436 | 359 | 260 |
-| M1, X high | 1591 | 1579 | 1550 | 1553 |
-| MBP, X low | 591 | 564 | 517 | 745 |
-| MBP, X high | 277 | 216 | 119 | 244 |
-| MBSP, X high | 361 | 282 | 157 | 202 |
-| MCAP, X low | 462 | 440 | 406 | 292 |
-| MNCP, output low | 64 | 53 | 38 | 288 |
-| MNCP, output high | 851 | 839 | 824 | 1076 |
+| MTP, X low | 125 | 98 | 58 | 30 |
+| MTP, X high | 210 | 191 | 163 | 152 |
+| M2, X low | 1003 | 1005 | 1009 | 945 |
+| M2, X high | 36 | 30 | 26 | -65 |
+| M1, X low | 218 | 155 | 50 | -41 |
+| M1, X high | 1325 | 1293 | 1232 | 1221 |
+| MBP, X low | 856 | 848 | 831 | 1057 |
+| MBP, X high | 544 | 503 | 439 | 578 |
+| MBSP, X high | 628 | 569 | 477 | 536 |
+| MCAP, X low | 463 | 441 | 409 | 296 |
+| MNCP, output low | 58 | 47 | 35 | 294 |
+| MNCP, output high | 844 | 833 | 821 | 1082 |
 | MSP, output low | 115 | 92 | 57 | 56 |
-| MSP, output high | 130 | 107 | 72 | 69 |
-| MFP, output low | 116 | 95 | 63 | 65 |
-| MC2P, output high | 257 | 204 | 112 | 37 |
+| MSP, output high | 130 | 108 | 72 | 69 |
+| MFP, output low | 120 | 98 | 64 | 62 |
+| MC2P, output high | 262 | 210 | 115 | 31 |
 
-In the ff case at 3.0 V the replica sets VCMREF about 80 mV too high for M2. The replica's shift is a fixed current through rppd, so VCMREF rises where the resistors are low, and the ff case runs with res bcs. The ss case with res bcs is short in the same way (M2 -122 mV at -40 C and -136 mV at 125 C), while every corner and temperature of the window bench keeps at least 35 mV. A shift whose current scales inversely with the resistor, or a reference tied to the output end, would remove this.
+In the ff case at 3.0 V the replica sets VCMREF about 85 mV too high for M2, and M1 is short by 41 mV at the bottom of the window. The replica's shift is a fixed current through rppd, so VCMREF rises where the resistors are low, and the ff case runs with res bcs. The ss case with res bcs is short in the same way, while every corner and temperature of the window bench keeps at least 26 mV. A shift whose current scales inversely with the resistor, or a reference tied to the output end, would remove this.
 
 ## 5. Sizes
 
@@ -101,18 +102,18 @@ The cell's small-signal figures before and after are listed below, from an AC an
 
 | Figure | Case | First cut | Now |
 |---|---|---|---|
-| G at VTUNE = VDD | tt | 397.2 uS | 399.2 uS |
-| G at VTUNE = VDD | ss, 3.0 V, 125 C | 328.7 uS | 353.9 uS |
-| alpha at VTUNE = 0 V | ff, 3.0 V, 125 C | 0.216 | 0.221 |
-| Output conductance per side | tt, VTUNE = 0 V to VDD | 0.32 uS to 0.38 uS | 0.54 uS to 0.62 uS |
+| G at VTUNE = VDD | tt | 397.2 uS | 399.6 uS |
+| G at VTUNE = VDD | ss, 3.0 V, 125 C | 328.7 uS | 355.0 uS |
+| alpha at VTUNE = 0 V | ff, 3.0 V, 125 C | 0.216 | 0.216 |
+| Output conductance per side | tt, VTUNE = 0 V to VDD | 0.32 uS to 0.38 uS | 0.41 uS to 0.49 uS |
 | C_X per side | tt | 117 fF | 141 fF |
-| Phase of G at 30 MHz, VTUNE = VDD | tt | -3.2 degrees | -5.2 degrees |
+| Phase of G at 30 MHz, VTUNE = VDD | tt | -3.2 degrees | -5.1 degrees |
 | Input capacitance per side | tt | 24 fF | 21 fF |
 | Output capacitance per side | tt | 246 fF | 343 fF |
 | Noise, VTUNE = VDD | tt | 11.7 pA/rtHz | 15.1 pA/rtHz |
 | Noise, VTUNE = 0 V | tt | 8.7 pA/rtHz | 11.5 pA/rtHz |
-| Noise, VTUNE = VDD | ff, 3.6 V, 125 C | 13.3 pA/rtHz | 17.9 pA/rtHz |
-| Noise, VTUNE = 0 V | ff, 3.6 V, 125 C | 9.7 pA/rtHz | 12.9 pA/rtHz |
+| Noise, VTUNE = VDD | ff, 3.6 V, 125 C | 13.3 pA/rtHz | 17.4 pA/rtHz |
+| Noise, VTUNE = 0 V | ff, 3.6 V, 125 C | 9.7 pA/rtHz | 12.6 pA/rtHz |
 | Supply current of one cell | tt | 1.168 mA | 1.162 mA |
 
-Note that the output capacitance rose by about 0.1 pF per side, mostly the wider MNCP, so the filter's node capacitors must be predistorted again. The noise rose because every source in the chain gave up degeneration for headroom. At tt the cell's Gamma is now about 35 (21 before), with the largest shares in RBP (21 percent), RTP (20 percent) and MTP (15 percent).
+Note that the output capacitance rose by about 0.1 pF per side, mostly the wider MNCP, so the filter's node capacitors must be predistorted again. The noise rose because every source in the chain gave up degeneration for headroom. At tt the cell's Gamma is now about 35 (21 before), with the largest shares in RBP (21 percent), RTP (21 percent) and MTP (15 percent).
