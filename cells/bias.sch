@@ -197,34 +197,34 @@ follower sink keeps its headroom at 3.0 V.} 2260 1000 0 0 0.2 0.2 {}
 
 T {-------- VCM pin buffer --------} 300 1400 0 0 0.3 0.3 {}
 T {A unity-gain OTA copies VCMREF onto the pin, so a load on VCM never moves VCMREF.
-The pin capacitor sets the crossover with no external load (70 degrees at 77 MHz),
+The pin capacitor sets the crossover with no external load (76 degrees at 94 MHz),
 and any external capacitor up to 100 nF only lowers it.} 300 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1550 0 0 {name=RVT w=8u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 1550 0 0 {name=RVT w=12u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 1520 0 0 {name=l141 lab=VDD}
 C {devices/lab_pin.sym} 420 1580 0 0 {name=l142 lab=svt}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MVT l=0.5u w=64u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1700 0 0 {name=MVT l=0.5u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 1700 0 0 {name=l143 lab=VBP}
 C {devices/lab_pin.sym} 420 1700 0 0 {name=l144 lab=VDD}
 C {devices/lab_pin.sym} 420 1670 0 0 {name=l145 lab=svt}
 C {devices/lab_pin.sym} 420 1730 0 0 {name=l146 lab=vt}
-T {eight units, 400 uA tail} 460 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1850 0 0 {name=MVA l=0.5u w=400u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twelve units, 600 uA tail} 460 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1850 0 0 {name=MVA l=0.5u w=600u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 1850 0 0 {name=l147 lab=VCMREF}
 C {devices/lab_pin.sym} 320 1850 0 0 {name=l148 lab=VDD}
 C {devices/lab_pin.sym} 320 1820 0 0 {name=l149 lab=vt}
 C {devices/lab_pin.sym} 320 1880 0 0 {name=l150 lab=va}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1850 0 0 {name=MVB l=0.5u w=400u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1850 0 0 {name=MVB l=0.5u w=600u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1850 0 0 {name=l151 lab=VCM}
 C {devices/lab_pin.sym} 620 1850 0 0 {name=l152 lab=VDD}
 C {devices/lab_pin.sym} 620 1820 0 0 {name=l153 lab=vt}
 C {devices/lab_pin.sym} 620 1880 0 0 {name=l154 lab=VCM}
-T {wide pair near weak inversion: 2.6 mS keeps the pin within 10 mV at 20 uA} 660 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MVNA l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {wide pair near weak inversion: the pin moves by 20 uA over its gm, 3.8 mS at tt and 3.1 mS at ss and 125 C} 660 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=MVNA l=1u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l155 lab=va}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l156 lab=VSS}
 C {devices/lab_pin.sym} 320 1970 0 0 {name=l157 lab=va}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MVNB l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2000 0 0 {name=MVNB l=1u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l159 lab=va}
 C {devices/lab_pin.sym} 620 2000 0 0 {name=l160 lab=VSS}
 C {devices/lab_pin.sym} 620 1970 0 0 {name=l161 lab=VCM}

@@ -288,24 +288,25 @@ C {devices/lab_pin.sym} 2200 1420 0 0 {name=l224 lab=kn}
 C {devices/lab_pin.sym} 2200 1480 0 0 {name=l225 lab=VSS}
 
 T {-------- latch release --------} 2600 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=d1p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=27u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=gp}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l142 lab=OUTN}
 C {devices/lab_pin.sym} 2720 370 0 0 {name=l143 lab=OUTN}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=d1n}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=27u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=gn}
 C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l147 lab=OUTP}
 C {devices/lab_pin.sym} 3020 430 0 0 {name=l148 lab=VSS}
-T {When an input leaves the window, M1 turns off and d1 falls to VSS.
-This device then clamps the output driven by that half to about d1 plus its
-threshold and breaks the latch through the next cell. Its well is tied to its
-source: with the well on VDD the threshold at ss and -40 C is 1.05 V, and the
-latch between G1 and G2 held. Inside the window it leaks a few pA at tt and
-0.08 uA at ff and 125 C, where the output sits 0.4 V above d1, which adds about
-1.5 uS to the output conductance there. Small, because d1 is the high-impedance
-node of the follower loop.} 2600 480 0 0 0.2 0.2 {}
+T {When a half leaves its window, M1 loses current, d1 and M2's gate fall, and
+this device sinks the top current that the follower no longer takes. Its gate
+is on gp rather than d1, so the level shift keeps it off inside the window: the
+shift grows from 0.29 V at ss and -40 C to 1.12 V at ff and 125 C, just where
+the threshold falls. On d1 it leaked 13 uA at ff and 125 C with the output
+0.40 V high. Well on the source for the lowest threshold. Its gate capacitance
+loads the follower loop and raises the ripple at the 30 MHz setting (48 um at
+l = 0.5 um added 0.18 dB at tt and 125 C), so it has the shortest channel and only the
+width that keeps 20 uA of sink on every node at ss (startup bench).} 2600 480 0 0 0.2 0.2 {}
 
 T {-------- cascode bias --------} 2600 900 0 0 0.3 0.3 {}
 T {Two 10 uA branches set the cascode gates locally, so the ports stay as they are.

@@ -244,15 +244,16 @@ C {devices/lab_pin.sym} 2200 1270 0 0 {name=l139 lab=OUTN}
 C {devices/lab_pin.sym} 2200 1330 0 0 {name=l140 lab=VSS}
 
 T {-------- latch release --------} 2600 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=d1p}
-C {devices/lab_pin.sym} 2720 400 0 0 {name=l142 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=gp}
+C {devices/lab_pin.sym} 2720 400 0 0 {name=l142 lab=OUTN}
 C {devices/lab_pin.sym} 2720 370 0 0 {name=l143 lab=OUTN}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=d1n}
-C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=gn}
+C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l147 lab=OUTP}
 C {devices/lab_pin.sym} 3020 430 0 0 {name=l148 lab=VSS}
-T {Five times the gm clamp. It is off inside the window and pulls the output
-driven by its half down when an input overdrive turns M1 off.} 2600 480 0 0 0.2 0.2 {}
+T {The gm clamp on M2's gate, sized for the buffer's five times larger top current
+(startup bench). With its well on VDD and its gate on d1 it sank 750 uA too
+little at ss and -40 C.} 2600 480 0 0 0.2 0.2 {}

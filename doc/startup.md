@@ -1,0 +1,75 @@
+# rangmc start-up and latch release
+
+Every gm half has a latch pull-down, MLCP on OUTN and MLCN on OUTP. It is a pMOS from the output to VSS with its gate on the half's M2 gate (gp or gn) and its well on its own source. It conducts only when the follower of its half has lost its current, and it then sinks the top current that the follower no longer takes. gmbuf carries the same pair, scaled with its top current. The `startup` bench proves that every filter node is pulled back into the signal window from any common-mode level up to VDD, and that the pull-downs are off across the signal swing.
+
+## 1. Latch mechanism
+
+A half stays in its window while M1 carries its share of the MBP sink and M2 carries the rest of the top current. When the input common mode rises, X follows until it reaches node A. M1 then loses its current, d1 and gp fall, M2 has no drain voltage left, and the current that M2 no longer takes goes through the cascodes into the output. The output then sources the difference between the top current and what the output sink and the saturated CMFB slave can take. G2 (input v1, output v1), G4 (v2 onto v2) and the G5/G6 loop feed their own inputs, so a node that is driven high keeps its drivers out of the window and holds itself there. The common-mode loop has a second stable point above the window whenever the node's net current crosses zero there.
+
+With the earlier pull-down (gate on d1, 8 um by 1 um), the filter held v2 at 1.88 V and v3 at 2.02 V after the supply ramp at ss, 3.0 V and -40 C, and the function bench gave -85.7 dB. At the latch point the pull-down current equals the excess by definition, so a pull-down sized at the latch point only moves the latch.
+
+## 2. Start-up bench
+
+The bench (`benches/startup.sp`, a deck on `benches/harness.spice`) holds both sides of v1, v2 and v3 inside the filter, both outputs and both inputs at one level L with voltage sources. Every cell then sees its inputs and its outputs at L, which is the state of a node whose common mode is stuck at L. L is swept from VCMREF to VDD in 1 percent steps of the span, and each source reads the net current that its node side sinks, that is, the pull-downs, sinks and CMFB slaves of its drivers less their top currents.
+
+A node can only latch where its net current crosses zero. The followers are taken as recovered at VCMREF + 0.40 V, the top of the signal window held by the window rows. Below that level the followers work and the CMFB pulls the node toward VCMREF. Every level from VCMREF + 0.40 V up to VDD is judged. The least net sink current over every node side and every judged level must be at least 20 uA, which leaves room for mismatch between the top sources and the sinks that the bench does not model.
+
+A second sweep holds every input and node at VCMREF with 0.40 V per side of differential deviation in both directions. A cell with crossed outputs (G2, G4, G6) then has its output high while its own input half is high, which is the worst case for a pull-down. The largest pull-down current over all twenty devices must be at most 1 uA.
+
+The figures printed by the bench are listed below.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| vcmref_v | V | VCMREF at the run's corner |
+| sink_v1_ua, sink_v2_ua, sink_v3_ua, sink_out_ua | uA | Least net sink current of one node side over the judged levels |
+| sink_ua | uA | Least of the four, row startup_sink (at least 20 uA) |
+| pulldown_ua | uA | Largest pull-down current at up to 0.40 V per side, row pulldown_off (at most 1 uA) |
+
+## 3. Pull-down sizing
+
+The pull-down devices are listed below.
+
+| Cell | Device | Size | Gate | Source and well | Drain |
+|---|---|---|---|---|---|
+| gm | MLCP, MLCN | w = 27 um, l = 0.4 um, ng = 6 | gp, gn | OUTN, OUTP | VSS |
+| gmbuf | MLCP, MLCN | w = 100 um, l = 0.4 um, ng = 20 | gp, gn | OUTN, OUTP | VSS |
+
+The gate sits one level shift (I(MLP) times RLSP) above d1. The shift is 0.29 V at ss and -40 C and 1.12 V at ff and 125 C, because VBSH rises with VDD and falls with the threshold. The pull-down therefore keeps its drive at the slow corner and is held off hardest at the fast corner, where its threshold is lowest. With the gate on d1, the crossed cells at ff and 125 C put 0.83 V across the gate at 0.40 V per side, and the old device leaked 12.8 uA there. A well on VDD cured the leakage but raised the threshold at ss so far that the device turned on only after the node had latched.
+
+As a half leaves its window, the top current that M1 loses goes to the output almost one for one. The net sink of one cell output at level L is therefore
+
+    I_net(L) = R - dI1(L) + I_pd(V_SG)    with V_SG = L - V(d1) - V_shift
+
+where R = I_sink + I_CMFB,max - I_top is the CMFB reserve (about 52 uA at ss and -40 C and 46 uA at ss and 125 C) and dI1 is the loss of M1 current. The rule is that I_pd must exceed dI1 - R plus the margin divided by the number of drivers at every level of the transition, at ss cold and hot. The least sink falls early in the transition (L = 1.53 V at ss and 125 C, where M1 has lost 23 percent of its current and the pull-down carries 22 uA), not at the latch point. Once d1 has collapsed, the pull-down carries several times the excess.
+
+The rule depends on the level shift at ss (a smaller shift gives more drive), on how steeply d1 falls with the loss of M1 current (MBP and the d1 node), on the CMFB reserve R and on the pull-down threshold at ss and 125 C. It does not depend on the absolute level at which the follower runs out of headroom, since the drive comes from the collapse of d1 itself. A higher window edge only raises L for the same d1 and adds drive. The pull-downs must be checked again with the startup bench after any change to MLP, RLSP, VBSH, MBP or the output stack currents.
+
+The width is kept to the least that meets the rule, because the gate capacitance on gp loads the follower loop and adds excess phase to every cell. At l = 0.5 um and w = 48 um the ripple at the 30 MHz setting rose from 0.90 dB to 1.08 dB at tt and 125 C. The shortest channel (l = 0.4 um) gives the most current per unit of gate area, and w = 27 um leaves 0.97 dB.
+
+## 4. Results
+
+The figures below are from the schematic, `signoff sim signoff/rangmc.toml startup` at each corner and temperature.
+
+| Corner | Temp (C) | VCMREF (V) | v1 (uA) | v2 (uA) | v3 (uA) | out (uA) | Pull-down (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.987 | 74.2 | 185.5 | 74.2 | 281.8 | 2.9e-10 |
+| tt | 27 | 0.970 | 78.0 | 194.9 | 78.0 | 266.4 | 2.1e-7 |
+| tt | 125 | 0.957 | 68.8 | 172.0 | 68.8 | 238.2 | 8.5e-5 |
+| slow | -40 | 0.756 | 37.7 | 94.3 | 37.7 | 99.7 | 8.5e-7 |
+| slow | 27 | 0.730 | 33.9 | 84.9 | 33.9 | 79.8 | 2.9e-5 |
+| slow | 125 | 0.709 | 26.5 | 66.1 | 26.5 | 50.7 | 1.1e-3 |
+| fast | -40 | 1.211 | 49.0 | 122.4 | 49.0 | 246.8 | 8.5e-13 |
+| fast | 27 | 1.229 | 54.6 | 136.6 | 54.6 | 250.7 | 6.2e-9 |
+| fast | 125 | 1.266 | 53.3 | 133.2 | 53.3 | 231.2 | 1.9e-5 |
+
+The same bench on the earlier pull-downs gave -128 uA on v1 and -743 uA on the output at ss and -40 C, and 12.8 uA of pull-down current at ff and 125 C.
+
+The function bench, which starts from the supply ramp and takes both inputs to VDD and back, gives the gains below. The node common modes at 1.95 us, after the ramp and before the burst, come from a copy of the function deck with the node voltages printed.
+
+| Corner | Gain (dB) | VCMREF (V) | v1 (V) | v2 (V) | v3 (V) | Output (V) |
+|---|---|---|---|---|---|---|
+| tt | -0.77 | 0.970 | 0.997 | 0.996 | 0.997 | 0.894 |
+| slow | -0.91 | 0.756 | 0.768 | 0.766 | 0.768 | 0.649 |
+| fast | -1.03 | 1.266 | 1.373 | 1.373 | 1.373 | 1.293 |
+
+Every node starts at every corner. The fast corner's nodes sit 0.11 V above VCMREF with the earlier pull-downs as well, and its gain was -1.35 dB with them.
