@@ -22,8 +22,8 @@ The figures printed by the bench are listed below.
 |---|---|---|
 | vcmref_v | V | VCMREF at the run's corner |
 | sink_v1_ua, sink_v2_ua, sink_v3_ua, sink_out_ua | uA | Least net sink current of one node side over the judged levels |
-| sink_ua | uA | Least of the four, row startup_sink (at least 20 uA) |
-| pulldown_ua | uA | Largest pull-down current at up to 0.40 V per side, row pulldown_off (at most 1 uA) |
+| sink_ua | uA | Least of the four, judged by row startup_sink |
+| pulldown_ua | uA | Largest pull-down current of the differential sweep, judged by row pulldown_off |
 
 ## 3. Pull-down sizing
 
@@ -42,9 +42,19 @@ As a half leaves its window, the top current that M1 loses goes to the output al
 
 where R = I_sink + I_CMFB,max - I_top is the CMFB reserve (about 52 uA at ss and -40 C and 46 uA at ss and 125 C) and dI1 is the loss of M1 current. The rule is that I_pd must exceed dI1 - R plus the margin divided by the number of drivers at every level of the transition, at ss cold and hot. The least sink falls early in the transition (L = 1.53 V at ss and 125 C, where M1 has lost 23 percent of its current and the pull-down carries 22 uA), not at the latch point. Once d1 has collapsed, the pull-down carries several times the excess.
 
-The rule depends on the level shift at ss (a smaller shift gives more drive), on how steeply d1 falls with the loss of M1 current (MBP and the d1 node), on the CMFB reserve R and on the pull-down threshold at ss and 125 C. It does not depend on the absolute level at which the follower runs out of headroom, since the drive comes from the collapse of d1 itself. A higher window edge only raises L for the same d1 and adds drive. The pull-downs must be checked again with the startup bench after any change to MLP, RLSP, VBSH, MBP or the output stack currents.
+The rule depends on the level shift at ss (a smaller shift gives more drive), on how steeply d1 falls with the loss of M1 current (MBP and the d1 node), on the CMFB reserve R and on the pull-down threshold at ss and 125 C. The level at which the follower runs out of headroom enters only through V_SG, since the drive comes from the collapse of d1 itself. A stack that keeps M1 in its window to a higher level raises L for the same fall of d1 and adds drive, and a lower edge takes drive away. The pull-downs must be checked again with the startup bench after any change to MLP, RLSP, VBSH, MBP or the output stack currents.
 
-The width is kept to the least that meets the rule, because the gate capacitance on gp loads the follower loop and adds excess phase to every cell. At l = 0.5 um and w = 48 um the ripple at the 30 MHz setting rose from 0.90 dB to 1.08 dB at tt and 125 C. The shortest channel (l = 0.4 um) gives the most current per unit of gate area, and w = 27 um leaves 0.97 dB.
+The width is kept to the least that meets the rule, because the gate capacitance on gp loads the follower loop and adds excess phase to every cell. At l = 0.5 um and w = 48 um the ripple at the 30 MHz setting rose from 0.89 dB to 1.08 dB at tt and 125 C. The shortest channel (l = 0.4 um) gives the most current per unit of gate area, and w = 27 um leaves 0.97 dB.
+
+Note that the earlier pull-down also damped the filter at ff and 125 C, where its subthreshold current on d1 added about 1.5 uS to each output. Without that loss the biquad's Q rises there, and the change does not shrink with the width (1.07 dB at w = 20 um, 1.09 dB at w = 27 um). The ripple at the 30 MHz setting (ac bench, 125 C) is listed below.
+
+| Corner | Earlier pull-downs (dB) | Present pull-downs (dB) |
+|---|---|---|
+| tt | 0.89 | 0.97 |
+| slow | 1.03 | 1.18 |
+| fast | 0.84 | 1.09 |
+
+The biquad's Q setting in the filter has to absorb the rise at the slow and fast corners. The start-up margin cannot pay for it, since the function bench does not start at ss with the earlier pull-downs.
 
 ## 4. Results
 
