@@ -54,7 +54,7 @@ Note that the earlier pull-down also damped the filter at ff and 125 C, where it
 | slow | 1.03 | 1.18 |
 | fast | 0.84 | 1.09 |
 
-The biquad's Q setting in the filter has to absorb the rise at the slow and fast corners. The start-up margin cannot pay for it, since the function bench does not start at ss with the earlier pull-downs.
+The biquad's Q setting in the filter has to absorb the rise at the slow and fast corners. Going back to the earlier pull-downs is no cure, since the filter then does not start at ss and -40 C.
 
 ## 4. Results
 
