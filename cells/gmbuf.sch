@@ -10,8 +10,8 @@ Output buffer, gm topology with local bias
 ------------------------------------------------------------} 0 -700 0 0 0.4 0.4 {}
 T {Each side of the core is 340 Ohm (rppd w=7u l=9u), so the gain into RL = 680 Ohm is
 a ratio of rppd resistors. The tuning gate is tied to VDD. M2 and MCAP sit in their own
-wells at node A. The outputs are held 0.28 V above VCMREF, because the sinks cannot
-swing 0.40 V below a VCMREF of 0.71 V at slow and 125 C.} 0 -560 0 0 0.25 0.25 {}
+wells at node A. The outputs are held 0.2 V to 0.4 V above VCMREF, because the sinks
+cannot swing 0.40 V below a VCMREF of 0.71 V at slow and 125 C.} 0 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=INP}
@@ -23,7 +23,7 @@ C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=VBP}
 C {devices/iopin.sym} 0 -130 0 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=VCP}
 C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=VBSH}
-T {VCP is not used: MCAP takes its gate from the local replica vcl.} 60 -110 0 0 0.2 0.2 {}
+T {VCP is left open, because MCAP takes its gate from the local replica vcl.} 60 -110 0 0 0.2 0.2 {}
 
 T {-------- follower, INP side (drives OUTN) --------} 300 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=37.5u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=VBP}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l5 lab=stp}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l6 lab=ap}
-T {l=2u: its gds turns the swing of node A into gain error} 460 140 0 0 0.2 0.2 {}
+T {l=2u, because its gds turns the swing of node A into gain error} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=1800u ng=240 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=ap}
@@ -74,13 +74,13 @@ C {devices/lab_pin.sym} 1020 150 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l29 lab=skp}
 C {devices/lab_pin.sym} 1020 180 0 0 {name=l30 lab=gp}
 T {0.33 VBP unit (17 uA), the fixed part of the shift} 1060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=2u w=1344u ng=168 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=2u w=1320u ng=165 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l31 lab=vbf}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l33 lab=d1p}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l34 lab=sbp}
-T {28 vbf units, 1.43 mA. l=2u for loop gain, 20 mV of degeneration for headroom} 460 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=28u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {27.5 vbf units, 1.40 mA. l=2u for loop gain, 20 mV of degeneration for headroom} 460 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l35 lab=sbp}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l37 lab=vcl}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=ap}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l39 lab=ap}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l40 lab=OUTN}
-T {Own well at A. Wide, so A moves 0.2 V as the current runs from 2.6 mA to 70 uA} 1060 290 0 0 0.2 0.2 {}
+T {Own well at A. Wide, so A moves 0.2 V as its current runs from 2.5 mA to 0.1 mA} 1060 290 0 0 0.2 0.2 {}
 
 T {-------- follower, INN side (drives OUTP) --------} 1700 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RTN w=37.5u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -131,12 +131,12 @@ C {devices/lab_pin.sym} 2380 150 0 0 {name=l67 lab=VBP}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l69 lab=skn}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l70 lab=gn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MBN l=2u w=1344u ng=168 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 600 0 0 {name=MBN l=2u w=1320u ng=165 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l71 lab=vbf}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l72 lab=VSS}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l73 lab=d1n}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l74 lab=sbn}
-C {sg13g2_pr/rppd.sym} 1820 750 0 0 {name=RBN w=28u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1820 750 0 0 {name=RBN w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=l75 lab=sbn}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MCAN l=0.5u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1080 1850 0 0 {name=l121 lab=VBN}
 C {devices/lab_pin.sym} 1120 1850 0 0 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 1120 1820 0 0 {name=l123 lab=cms}
 C {devices/lab_pin.sym} 1120 1880 0 0 {name=l124 lab=scs}
-T {Sinks 2 uA through the sense resistors, so the outputs settle 0.28 V above VCMREF.
+T {Sinks 2 uA through the sense resistors, so the outputs settle 0.2 V to 0.4 V above VCMREF.
 Its rhigh degeneration tracks the sense resistors.} 1160 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1120 2000 0 0 {name=RCS w=0.5u l=60u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1120 1970 0 0 {name=l125 lab=scs}
