@@ -65,15 +65,15 @@ C {devices/lab_pin.sym} 720 150 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 720 120 0 0 {name=l23 lab=slp}
 C {devices/lab_pin.sym} 720 180 0 0 {name=l24 lab=gp}
 T {1.08 half VBSH units (26 uA at tt), the part of the shift that tracks VDD and the threshold} 760 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RKP w=1u l=35.7u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1020 0 0 0 {name=RKP w=1u l=36.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l26 lab=skp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=MKP l=0.5u w=2.58u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=MKP l=0.5u w=2.54u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l27 lab=VBP}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l29 lab=skp}
 C {devices/lab_pin.sym} 1020 180 0 0 {name=l30 lab=gp}
-T {0.33 VBP unit (17 uA), the fixed part of the shift} 1060 140 0 0 0.2 0.2 {}
+T {0.32 VBP unit (16 uA), the fixed part of the shift} 1060 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=2u w=1320u ng=165 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l31 lab=vbf}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l32 lab=VSS}
@@ -83,7 +83,7 @@ T {27.5 vbf units, 1.40 mA. l=2u for loop gain, 20 mV of degeneration for headro
 C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l35 lab=sbp}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=1300u ng=130 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l37 lab=vcl}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=ap}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l39 lab=ap}
@@ -123,10 +123,10 @@ C {devices/lab_pin.sym} 2080 150 0 0 {name=l61 lab=VBSH}
 C {devices/lab_pin.sym} 2120 150 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 2120 120 0 0 {name=l63 lab=sln}
 C {devices/lab_pin.sym} 2120 180 0 0 {name=l64 lab=gn}
-C {sg13g2_pr/rppd.sym} 2420 0 0 0 {name=RKN w=1u l=35.7u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2420 0 0 0 {name=RKN w=1u l=36.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l66 lab=skn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 150 0 0 {name=MKN l=0.5u w=2.58u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 150 0 0 {name=MKN l=0.5u w=2.54u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 150 0 0 {name=l67 lab=VBP}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l69 lab=skn}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1820 630 0 0 {name=l74 lab=sbn}
 C {sg13g2_pr/rppd.sym} 1820 750 0 0 {name=RBN w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=l75 lab=sbn}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MCAN l=0.5u w=1600u ng=160 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MCAN l=0.5u w=1300u ng=130 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l77 lab=vcl}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l78 lab=an}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l79 lab=an}
@@ -204,13 +204,13 @@ C {sg13g2_pr/rhigh.sym} 620 1700 0 0 {name=RSENN w=0.5u l=100u model=rhigh spice
 C {devices/lab_pin.sym} 620 1670 0 0 {name=l115 lab=OUTN}
 C {devices/lab_pin.sym} 620 1730 0 0 {name=l116 lab=cms}
 T {320 kOhm of rhigh, 0.1 percent of gain} 460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 1700 0 0 {name=CSENP w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 820 1700 0 0 {name=CSENP w=6u l=6u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 820 1670 0 0 {name=l117 lab=OUTP}
 C {devices/lab_pin.sym} 820 1730 0 0 {name=l118 lab=cms}
-C {sg13g2_pr/cap_cmim.sym} 920 1700 0 0 {name=CSENN w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 920 1700 0 0 {name=CSENN w=6u l=6u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 920 1670 0 0 {name=l119 lab=OUTN}
 C {devices/lab_pin.sym} 920 1730 0 0 {name=l120 lab=cms}
-T {96 fF bypass} 960 1690 0 0 0.2 0.2 {}
+T {54 fF bypass, small beside the load} 960 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1850 0 0 {name=MCS l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1850 0 0 {name=l121 lab=VBN}
 C {devices/lab_pin.sym} 1120 1850 0 0 {name=l122 lab=VSS}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 3220 2080 0 0 {name=l178 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3720 1600 0 0 {name=RCR w=1u l=36u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 1570 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 3720 1630 0 0 {name=l180 lab=scr}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1750 0 0 {name=MCR l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1750 0 0 {name=MCR l=0.5u w=16u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3680 1750 0 0 {name=l181 lab=vcl}
 C {devices/lab_pin.sym} 3720 1750 0 0 {name=l182 lab=scr}
 C {devices/lab_pin.sym} 3720 1720 0 0 {name=l183 lab=scr}
