@@ -38,20 +38,21 @@ xg6b    VDD VSS v3p  v3n  v2n  v2p  VTUNE vcmref vbp vbn vcp vbsh gm
 * Node capacitors
 * ----------------------------------------------------------------------------
 * Per side, C1 = Ca = 1.8636 G/wc and Cb = 2.5594 G/wc for a 42 MHz cutoff at
-* alpha = 1 with G = 397 uS, less the cells' own capacitance (0.51 pF on v1,
-* 1.39 pF on v2, 0.75 pF on v3, mean of VTUNE = 0 V and VDD) and the wires.
-* The biquad's Q is set 3 percent low and its capacitors sit on 120 Ohm, whose
-* lead offsets the cells' excess phase, which grows with the cutoff.
-xc1p    v1p VSS cap_cmim w=38.8u l=38.8u
-xc1n    v1n VSS cap_cmim w=38.8u l=38.8u
-xcap    v2p cap cap_cmim w=29.2u l=29.2u
-xcan    v2n can cap_cmim w=29.2u l=29.2u
-xcbp    v3p cbp cap_cmim w=46.0u l=46.0u
-xcbn    v3n cbn cap_cmim w=46.0u l=46.0u
-xrsap   cap VSS VSS rppd w=5u l=2.04u b=0 m=1
-xrsan   can VSS VSS rppd w=5u l=2.04u b=0 m=1
-xrsbp   cbp VSS VSS rppd w=5u l=2.04u b=0 m=1
-xrsbn   cbn VSS VSS rppd w=5u l=2.04u b=0 m=1
+* alpha = 1 with G = 400 uS, less the cells' own capacitance (about 0.1 pF
+* more per gm output than in the first cells) and the wires. The biquad's Q
+* is set low and its capacitors sit on about 0.3 kOhm, whose lead offsets the
+* cells' excess phase (5 degrees in G at 30 MHz), which grows with the cutoff.
+* The values were found by AC runs at tt, 27 C, at both settings.
+xc1p    v1p VSS cap_cmim w=37.1u l=37.1u
+xc1n    v1n VSS cap_cmim w=37.1u l=37.1u
+xcap    v2p cap cap_cmim w=23.0u l=23.0u
+xcan    v2n can cap_cmim w=23.0u l=23.0u
+xcbp    v3p cbp cap_cmim w=44.6u l=44.6u
+xcbn    v3n cbn cap_cmim w=44.6u l=44.6u
+xrsap   cap VSS VSS rppd w=5u l=5u b=0 m=1
+xrsan   can VSS VSS rppd w=5u l=5u b=0 m=1
+xrsbp   cbp VSS VSS rppd w=5u l=5u b=0 m=1
+xrsbn   cbn VSS VSS rppd w=5u l=5u b=0 m=1
 
 * ----------------------------------------------------------------------------
 * Wire loads between cells
