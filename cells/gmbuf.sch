@@ -26,17 +26,17 @@ C {devices/iopin.sym} 0 -70 0 0 {name=p12 lab=VBSH}
 T {VCP is left open, because MCAP takes its gate from the local replica vcl.} 60 -110 0 0 0.2 0.2 {}
 
 T {-------- follower, INP side (drives OUTN) --------} 300 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=37.5u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=120u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=stp}
 T {2.7 mA over 0.12 V} 460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=MTP l=2u w=2800u ng=246 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=VBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=MTP l=0.75u w=3000u ng=300 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=vtb}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l5 lab=stp}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l6 lab=ap}
 T {l=2u, because its gds turns the swing of node A into gain error} 460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=1800u ng=240 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=2700u ng=360 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=ap}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l9 lab=ap}
@@ -52,7 +52,7 @@ C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=115u model=rppd spiceprefix
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
 T {30 kOhm, 1.27 V shift at tt} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=45u l=45u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=55u l=55u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
 T {3 pF, above M2's gate capacitance, so the loop keeps its gain above the shift corner} 690 290 0 0 0.2 0.2 {}
@@ -83,7 +83,7 @@ T {27.5 vbf units, 1.40 mA. l=2u for loop gain, 20 mV of degeneration for headro
 C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l35 lab=sbp}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=1300u ng=130 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=1950u ng=195 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l37 lab=vcl}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l38 lab=ap}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l39 lab=ap}
@@ -91,15 +91,15 @@ C {devices/lab_pin.sym} 1020 330 0 0 {name=l40 lab=OUTN}
 T {Own well at A. Wide, so A moves 0.2 V as its current runs from 2.5 mA to 0.1 mA} 1060 290 0 0 0.2 0.2 {}
 
 T {-------- follower, INN side (drives OUTP) --------} 1700 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RTN w=37.5u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1820 0 0 0 {name=RTN w=120u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l42 lab=stn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 150 0 0 {name=MTN l=2u w=2800u ng=246 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1780 150 0 0 {name=l43 lab=VBP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 150 0 0 {name=MTN l=0.75u w=3000u ng=300 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 150 0 0 {name=l43 lab=vtb}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l44 lab=VDD}
 C {devices/lab_pin.sym} 1820 120 0 0 {name=l45 lab=stn}
 C {devices/lab_pin.sym} 1820 180 0 0 {name=l46 lab=an}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=M2N l=0.5u w=1800u ng=240 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=M2N l=0.5u w=2700u ng=360 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l48 lab=an}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l49 lab=an}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1820 480 0 0 {name=l54 lab=d1n}
 C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=RLSN w=1u l=115u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l55 lab=gn}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l56 lab=d1n}
-C {sg13g2_pr/cap_cmim.sym} 2050 300 0 0 {name=CLSN w=45u l=45u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2050 300 0 0 {name=CLSN w=55u l=55u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2050 270 0 0 {name=l57 lab=gn}
 C {devices/lab_pin.sym} 2050 330 0 0 {name=l58 lab=d1n}
 C {sg13g2_pr/rppd.sym} 2120 0 0 0 {name=RLN w=0.5u l=10.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1820 630 0 0 {name=l74 lab=sbn}
 C {sg13g2_pr/rppd.sym} 1820 750 0 0 {name=RBN w=27.5u l=2.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1820 720 0 0 {name=l75 lab=sbn}
 C {devices/lab_pin.sym} 1820 780 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MCAN l=0.5u w=1300u ng=130 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MCAN l=0.5u w=1950u ng=195 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l77 lab=vcl}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l78 lab=an}
 C {devices/lab_pin.sym} 2420 270 0 0 {name=l79 lab=an}
@@ -288,7 +288,7 @@ T {vbs diode at the density of MSP, 0.25 V drop} 3260 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3220 2050 0 0 {name=RNS w=1u l=19u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3220 2020 0 0 {name=l177 lab=sns}
 C {devices/lab_pin.sym} 3220 2080 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/rppd.sym} 3720 1600 0 0 {name=RCR w=1u l=36u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3720 1600 0 0 {name=RCR w=1u l=13.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 1570 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 3720 1630 0 0 {name=l180 lab=scr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1750 0 0 {name=MCR l=0.5u w=16u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -307,6 +307,26 @@ T {VBN unit, 50 uA} 3760 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3720 2050 0 0 {name=RCRS w=1u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 2020 0 0 {name=l189 lab=scrs}
 C {devices/lab_pin.sym} 3720 2080 0 0 {name=l190 lab=VSS}
+
+C {sg13g2_pr/rppd.sym} 4220 1600 0 0 {name=RTR w=1u l=4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 4220 1570 0 0 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 4220 1630 0 0 {name=l204 lab=str}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1750 0 0 {name=MTR l=0.75u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1750 0 0 {name=l205 lab=vtb}
+C {devices/lab_pin.sym} 4220 1750 0 0 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 4220 1720 0 0 {name=l207 lab=str}
+C {devices/lab_pin.sym} 4220 1780 0 0 {name=l208 lab=vtb}
+T {Top gate vtb at the density of MTP, which it mirrors 1:50.
+RTR matches RTP at a 0.07 V drop.} 4260 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4200 1900 0 0 {name=MTRS l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1900 0 0 {name=l209 lab=VBN}
+C {devices/lab_pin.sym} 4220 1900 0 0 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 4220 1870 0 0 {name=l211 lab=vtb}
+C {devices/lab_pin.sym} 4220 1930 0 0 {name=l212 lab=strs}
+T {VBN unit, 50 uA} 4260 1890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4220 2050 0 0 {name=RTRS w=1u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 4220 2020 0 0 {name=l213 lab=strs}
+C {devices/lab_pin.sym} 4220 2080 0 0 {name=l214 lab=VSS}
 
 T {-------- estimated well and wire loads --------} 2600 900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 1000 0 0 {name=CXP model=cparasitic C=1800f spiceprefix=X}
@@ -331,12 +351,12 @@ C {devices/lab_pin.sym} 3200 1270 0 0 {name=l201 lab=OUTN}
 C {devices/lab_pin.sym} 3200 1330 0 0 {name=l202 lab=VSS}
 
 T {-------- latch release --------} 2600 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=gp}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l142 lab=OUTN}
 C {devices/lab_pin.sym} 2720 370 0 0 {name=l143 lab=OUTN}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=100u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=gn}
 C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l147 lab=OUTP}
