@@ -29,13 +29,13 @@ T {-------- follower, INP side (drives OUTN) --------} 300 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RTP w=120u l=9u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l2 lab=stp}
-T {2.7 mA over 0.12 V} 460 -10 0 0 0.2 0.2 {}
+T {2.65 mA over 0.05 V} 460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 150 0 0 {name=MTP l=0.75u w=3000u ng=300 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l3 lab=vtb}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l5 lab=stp}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l6 lab=ap}
-T {l=2u, because its gds turns the swing of node A into gain error} 460 140 0 0 0.2 0.2 {}
+T {On vtb. Wide and short for a low V_SDsat, so node A can sit high} 460 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=M2P l=0.5u w=2700u ng=360 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l7 lab=gp}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l8 lab=ap}
@@ -48,14 +48,14 @@ C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l14 lab=d1p}
 T {Own well tied to X. 1.39 mA. Wide for the follower's gain and bandwidth} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=115u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=120u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
 T {30 kOhm, 1.27 V shift at tt} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=55u l=55u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=65u l=65u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
-T {3 pF, above M2's gate capacitance, so the loop keeps its gain above the shift corner} 690 290 0 0 0.2 0.2 {}
+T {6.3 pF, above M2's gate capacitance, so the loop keeps its gain above the shift corner} 690 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RLP w=0.5u l=10.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l20 lab=slp}
@@ -109,10 +109,10 @@ C {devices/lab_pin.sym} 1780 450 0 0 {name=l51 lab=INN}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l52 lab=xn}
 C {devices/lab_pin.sym} 1820 420 0 0 {name=l53 lab=xn}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l54 lab=d1n}
-C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=RLSN w=1u l=115u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=RLSN w=1u l=120u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l55 lab=gn}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l56 lab=d1n}
-C {sg13g2_pr/cap_cmim.sym} 2050 300 0 0 {name=CLSN w=55u l=55u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2050 300 0 0 {name=CLSN w=65u l=65u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 2050 270 0 0 {name=l57 lab=gn}
 C {devices/lab_pin.sym} 2050 330 0 0 {name=l58 lab=d1n}
 C {sg13g2_pr/rppd.sym} 2120 0 0 0 {name=RLN w=0.5u l=10.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -329,18 +329,18 @@ C {devices/lab_pin.sym} 4220 2020 0 0 {name=l213 lab=strs}
 C {devices/lab_pin.sym} 4220 2080 0 0 {name=l214 lab=VSS}
 
 T {-------- estimated well and wire loads --------} 2600 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 1000 0 0 {name=CXP model=cparasitic C=1800f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2700 1000 0 0 {name=CXP model=cparasitic C=2000f spiceprefix=X}
 C {devices/lab_pin.sym} 2700 970 0 0 {name=l191 lab=xp}
 C {devices/lab_pin.sym} 2700 1030 0 0 {name=l192 lab=VSS}
-T {M1 well, about 120 x 40 um, and M2's drains} 2760 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 1000 0 0 {name=CXN model=cparasitic C=1800f spiceprefix=X}
+T {M1 well, about 120 x 40 um, and the drains of the wider M2} 2760 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 1000 0 0 {name=CXN model=cparasitic C=2000f spiceprefix=X}
 C {devices/lab_pin.sym} 3200 970 0 0 {name=l193 lab=xn}
 C {devices/lab_pin.sym} 3200 1030 0 0 {name=l194 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 1150 0 0 {name=CAP model=cparasitic C=2500f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2700 1150 0 0 {name=CAP model=cparasitic C=3500f spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1120 0 0 {name=l195 lab=ap}
 C {devices/lab_pin.sym} 2700 1180 0 0 {name=l196 lab=VSS}
-T {wells of M2 and MCAP and the drains of MTP} 2760 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 1150 0 0 {name=CAN model=cparasitic C=2500f spiceprefix=X}
+T {wells of M2 and MCAP, 1.5 times the earlier area, and the drains of MTP} 2760 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 1150 0 0 {name=CAN model=cparasitic C=3500f spiceprefix=X}
 C {devices/lab_pin.sym} 3200 1120 0 0 {name=l197 lab=an}
 C {devices/lab_pin.sym} 3200 1180 0 0 {name=l198 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2700 1300 0 0 {name=COP model=cparasitic C=50f spiceprefix=X}
@@ -351,12 +351,12 @@ C {devices/lab_pin.sym} 3200 1270 0 0 {name=l201 lab=OUTN}
 C {devices/lab_pin.sym} 3200 1330 0 0 {name=l202 lab=VSS}
 
 T {-------- latch release --------} 2600 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2680 400 0 0 {name=l141 lab=gp}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l142 lab=OUTN}
 C {devices/lab_pin.sym} 2720 370 0 0 {name=l143 lab=OUTN}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 400 0 0 {name=MLCN l=0.4u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 400 0 0 {name=l145 lab=gn}
 C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l147 lab=OUTP}
