@@ -10,8 +10,8 @@ Output buffer, gm topology with local bias
 ------------------------------------------------------------} 0 -700 0 0 0.4 0.4 {}
 T {Each side of the core is 340 Ohm (rppd w=7u l=9u), so the gain into RL = 680 Ohm is
 a ratio of rppd resistors. The tuning gate is tied to VDD. M2 and MCAP sit in their own
-wells at node A. The outputs are held 0.2 V to 0.4 V above VCMREF, because the sinks
-cannot swing 0.40 V below a VCMREF of 0.71 V at slow and 125 C.} 0 -560 0 0 0.25 0.25 {}
+wells at node A. The output common mode of the IP is not specified. The outputs settle
+0.13 V to 0.36 V above VCMREF (0.25 V at tt), because MSP needs that room at slow and 125 C.} 0 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=INP}
@@ -51,7 +51,7 @@ T {Own well tied to X. 1.39 mA. Wide for the follower's gain and bandwidth} 460 
 C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=120u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {30 kOhm, 1.27 V shift at tt} 740 290 0 0 0.2 0.2 {}
+T {31 kOhm, 1.30 V shift at tt, so M1 keeps room below the window} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=65u l=65u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1080 1850 0 0 {name=l121 lab=VBN}
 C {devices/lab_pin.sym} 1120 1850 0 0 {name=l122 lab=VSS}
 C {devices/lab_pin.sym} 1120 1820 0 0 {name=l123 lab=cms}
 C {devices/lab_pin.sym} 1120 1880 0 0 {name=l124 lab=scs}
-T {Sinks 2 uA through the sense resistors, so the outputs settle 0.2 V to 0.4 V above VCMREF.
+T {Sinks 2 uA through the sense resistors, so the outputs settle above VCMREF.
 Its rhigh degeneration tracks the sense resistors.} 1160 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1120 2000 0 0 {name=RCS w=0.5u l=60u model=rhigh spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1120 1970 0 0 {name=l125 lab=scs}
@@ -288,7 +288,7 @@ T {vbs diode at the density of MSP, 0.25 V drop} 3260 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3220 2050 0 0 {name=RNS w=1u l=19u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3220 2020 0 0 {name=l177 lab=sns}
 C {devices/lab_pin.sym} 3220 2080 0 0 {name=l178 lab=VSS}
-C {sg13g2_pr/rppd.sym} 3720 1600 0 0 {name=RCR w=1u l=13.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3720 1600 0 0 {name=RCR w=1u l=12.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 1570 0 0 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 3720 1630 0 0 {name=l180 lab=scr}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3700 1750 0 0 {name=MCR l=0.5u w=16u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -296,8 +296,8 @@ C {devices/lab_pin.sym} 3680 1750 0 0 {name=l181 lab=vcl}
 C {devices/lab_pin.sym} 3720 1750 0 0 {name=l182 lab=scr}
 C {devices/lab_pin.sym} 3720 1720 0 0 {name=l183 lab=scr}
 C {devices/lab_pin.sym} 3720 1780 0 0 {name=l184 lab=vcl}
-T {Replica of MCAP in its own well, 0.47 V below VDD. It runs denser than MCAP,
-so node A falls as it heats, where the top source needs more room.} 3760 1740 0 0 0.2 0.2 {}
+T {Replica of MCAP in its own well. It places node A 0.37 V to 0.44 V below VDD,
+between the top source at X low and M2 at X high.} 3760 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1900 0 0 {name=MCRS l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3680 1900 0 0 {name=l185 lab=VBN}
 C {devices/lab_pin.sym} 3720 1900 0 0 {name=l186 lab=VSS}
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 3720 2080 0 0 {name=l190 lab=VSS}
 C {sg13g2_pr/rppd.sym} 4220 1600 0 0 {name=RTR w=1u l=4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 4220 1570 0 0 {name=l203 lab=VDD}
 C {devices/lab_pin.sym} 4220 1630 0 0 {name=l204 lab=str}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1750 0 0 {name=MTR l=0.75u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4200 1750 0 0 {name=MTR l=0.75u w=60.6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4180 1750 0 0 {name=l205 lab=vtb}
 C {devices/lab_pin.sym} 4220 1750 0 0 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 4220 1720 0 0 {name=l207 lab=str}
@@ -362,5 +362,5 @@ C {devices/lab_pin.sym} 3020 400 0 0 {name=l146 lab=OUTP}
 C {devices/lab_pin.sym} 3020 370 0 0 {name=l147 lab=OUTP}
 C {devices/lab_pin.sym} 3020 430 0 0 {name=l148 lab=VSS}
 T {The gm clamp on M2's gate, sized for the buffer's five times larger top current
-(startup bench). With its well on VDD and its gate on d1 it sank 750 uA too
-little at ss and -40 C.} 2600 480 0 0 0.2 0.2 {}
+(startup bench). At w=100u the output sourced 222 uA at ss and -40 C, because
+the higher node A lets the top current reach the output before gp falls.} 2600 480 0 0 0.2 0.2 {}
