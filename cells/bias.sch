@@ -104,9 +104,10 @@ C {devices/lab_pin.sym} 420 920 0 0 {name=l51 lab=scs}
 C {devices/lab_pin.sym} 420 980 0 0 {name=l52 lab=VSS}
 
 T {-------- VCMREF follower replica --------} 900 400 0 0 0.3 0.3 {}
-T {VCMREF is placed so that M2 of every cell keeps about 40 mV at the top of
-its window at slow. M2R replaces M2 at 0.46 uA/um, where its V_SG falls with
-temperature and process about as fast as the cell's headroom above X does.} 900 300 0 0 0.2 0.2 {}
+T {At 3.0 V VCMREF must sit between M2 at the top of its window and MNCP at the
+bottom of the output swing, a gap of about 60 mV at ss and 125 C. The shift below
+M2R therefore comes mostly from the VBSH current, which does not follow the resistor
+corner, so VCMREF drops where the threshold is low instead of rising at res bcs.} 900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 2500 0 0 {name=RNQR w=1u l=57u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 2470 0 0 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 420 2530 0 0 {name=l202 lab=snqr}
@@ -159,31 +160,31 @@ C {devices/lab_pin.sym} 1320 650 0 0 {name=l234 lab=VDD}
 C {devices/lab_pin.sym} 1320 620 0 0 {name=l235 lab=ar}
 C {devices/lab_pin.sym} 1320 680 0 0 {name=l236 lab=VSS}
 T {MCAP at its standing density: ar sits at the level of node A} 1360 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M2R l=0.5u w=20u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 800 0 0 {name=M2R l=0.5u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l237 lab=gr}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l238 lab=VDD}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l239 lab=ar}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l240 lab=xr}
-T {0.46 uA/um: V_SG tracks the headroom of M2 over temperature} 1060 790 0 0 0.2 0.2 {}
+T {5 uA/um: a dense M2R keeps VCMREF nearly flat over temperature at 3.0 V} 1060 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 950 0 0 {name=M1R l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 950 0 0 {name=l241 lab=VCMREF}
 C {devices/lab_pin.sym} 1020 950 0 0 {name=l242 lab=xr}
 C {devices/lab_pin.sym} 1020 920 0 0 {name=l243 lab=xr}
 C {devices/lab_pin.sym} 1020 980 0 0 {name=l244 lab=VCMREF}
 T {M1 at its own density, 25 uA; diode, so VCMREF is its drain} 1060 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 850 0 0 {name=RLR w=1u l=68u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1300 850 0 0 {name=RLR w=1u l=108.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1300 820 0 0 {name=l245 lab=gr}
 C {devices/lab_pin.sym} 1300 880 0 0 {name=l246 lab=VCMREF}
-T {0.40 V at slow from the fixed 25 uA, more where VBSH is strong} 1340 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1620 500 0 0 {name=RSBR w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {28 kOhm: the VBSH current sets most of the drop, so it does not fall with the resistor corner} 1340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1620 500 0 0 {name=RSBR w=1u l=76u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1620 470 0 0 {name=l247 lab=VDD}
 C {devices/lab_pin.sym} 1620 530 0 0 {name=l248 lab=ssbr}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 650 0 0 {name=MSBR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 650 0 0 {name=MSBR l=0.5u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l249 lab=VBP}
 C {devices/lab_pin.sym} 1620 650 0 0 {name=l250 lab=VDD}
 C {devices/lab_pin.sym} 1620 620 0 0 {name=l251 lab=ssbr}
 C {devices/lab_pin.sym} 1620 680 0 0 {name=l252 lab=gr}
-T {half VBP unit, fixed part of the shift} 1660 640 0 0 0.2 0.2 {}
+T {7.5 uA, the small fixed part of the shift} 1660 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 500 0 0 {name=RLRS w=1u l=76u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 470 0 0 {name=l253 lab=VDD}
 C {devices/lab_pin.sym} 1920 530 0 0 {name=l254 lab=slr}
@@ -194,15 +195,15 @@ C {devices/lab_pin.sym} 1920 620 0 0 {name=l257 lab=slr}
 C {devices/lab_pin.sym} 1920 680 0 0 {name=l258 lab=gr}
 T {VBSH part: lowers VCMREF where the threshold is low
 or VDD is high, which keeps M2 in the window at fast} 1960 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MBR l=1u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1100 0 0 {name=MBR l=1u w=3.06u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1100 0 0 {name=l259 lab=VBN}
 C {devices/lab_pin.sym} 1020 1100 0 0 {name=l260 lab=VSS}
 C {devices/lab_pin.sym} 1020 1070 0 0 {name=l261 lab=VCMREF}
 C {devices/lab_pin.sym} 1020 1130 0 0 {name=l262 lab=sbr}
-C {sg13g2_pr/rppd.sym} 1020 1250 0 0 {name=RBR w=1.1u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1020 1250 0 0 {name=RBR w=0.765u l=15.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1020 1220 0 0 {name=l263 lab=sbr}
 C {devices/lab_pin.sym} 1020 1280 0 0 {name=l264 lab=VSS}
-T {1.1 units: M1R and the fixed shift current} 1060 1090 0 0 0.2 0.2 {}
+T {M1R and the fixed shift current, 38 uA} 1060 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 850 0 0 {name=RLRQ w=1u l=76u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 820 0 0 {name=l265 lab=VDD}
 C {devices/lab_pin.sym} 1920 880 0 0 {name=l266 lab=slrq}

@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l14 lab=d1p}
 T {own well tied to X; 195 uA, not more width, keeps V_SG down and C_X small} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=60u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=87u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {15.6 kOhm: 0.59 V at slow, 0.77 V at tt, 0.99 V at fast; no more, because the latch
-pull-downs turn on once an output rises far above d1} 740 290 0 0 0.2 0.2 {}
+T {22.6 kOhm: 0.73 V at ss and -40 C, 0.90 V at ff and 125 C with res bcs, both at 3.0 V.
+M1 keeps its window where the low resistor corner cuts the shift} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=32u l=32u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1580 450 0 0 {name=l45 lab=INN}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l46 lab=xn}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
-C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=60u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=87u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
 C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=32u l=32u model=cap_cmim spiceprefix=X m=1}
@@ -323,10 +323,10 @@ C {devices/lab_pin.sym} 2720 1200 0 0 {name=l229 lab=VDD}
 C {devices/lab_pin.sym} 2720 1170 0 0 {name=l230 lab=snq}
 C {devices/lab_pin.sym} 2720 1230 0 0 {name=l231 lab=vcn}
 T {one fifth of a pMOS unit, 10 uA} 2760 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 1350 0 0 {name=RVC w=0.5u l=44u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 2720 1350 0 0 {name=RVC w=0.5u l=37u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1320 0 0 {name=l232 lab=vcn}
 C {devices/lab_pin.sym} 2720 1380 0 0 {name=l233 lab=vbo}
-T {23 kOhm: snp and snn sit at the saturation edge of MSP plus 40 mV to 75 mV} 2760 1340 0 0 0.2 0.2 {}
+T {19 kOhm: vcn sits low enough that MNCP keeps its margin with the output 0.40 V low at wcs} 2760 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1500 0 0 {name=MNO l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2680 1500 0 0 {name=l234 lab=vbo}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=l235 lab=VSS}
@@ -336,10 +336,10 @@ T {sink reference at 1.1 uA/um, 0.11 V over RNO} 2760 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 1650 0 0 {name=RNO w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1620 0 0 {name=l238 lab=sno}
 C {devices/lab_pin.sym} 2720 1680 0 0 {name=l239 lab=VSS}
-C {sg13g2_pr/rppd.sym} 3120 1050 0 0 {name=RQ w=0.5u l=200u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3120 1050 0 0 {name=RQ w=0.5u l=150u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3120 1020 0 0 {name=l240 lab=VDD}
 C {devices/lab_pin.sym} 3120 1080 0 0 {name=l241 lab=sq}
-T {104 kOhm: kp and kn sit 1.05 V below VDD, 0.55 V below node A} 3160 1040 0 0 0.2 0.2 {}
+T {78 kOhm: kp and kn sit 0.80 V below VDD, so MC2P keeps its margin at the top of the output swing} 3160 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3100 1200 0 0 {name=MQ l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3080 1200 0 0 {name=l242 lab=vcq}
 C {devices/lab_pin.sym} 3120 1200 0 0 {name=l243 lab=VDD}
@@ -400,10 +400,10 @@ C {devices/lab_pin.sym} 3720 1200 0 0 {name=l327 lab=VDD}
 C {devices/lab_pin.sym} 3720 1170 0 0 {name=l328 lab=str}
 C {devices/lab_pin.sym} 3720 1230 0 0 {name=l329 lab=vtp}
 T {MTP over 84 at 5.6 uA, with RTP times 84 above it} 3760 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3720 1350 0 0 {name=RVP w=0.5u l=130u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3720 1350 0 0 {name=RVP w=0.5u l=126u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 1320 0 0 {name=l330 lab=vtp}
 C {devices/lab_pin.sym} 3720 1380 0 0 {name=l331 lab=vcl}
-T {68 kOhm: node A sits 0.39 V to 0.41 V below VDD, which leaves MTP its margin with A swinging} 3760 1340 0 0 0.2 0.2 {}
+T {66 kOhm: node A sits 0.38 V to 0.40 V below VDD, which leaves MTP its margin with A swinging} 3760 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1500 0 0 {name=MTS l=1u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3680 1500 0 0 {name=l332 lab=vbo}
 C {devices/lab_pin.sym} 3720 1500 0 0 {name=l333 lab=VSS}
