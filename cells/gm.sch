@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 420 450 0 0 {name=l12 lab=xp}
 C {devices/lab_pin.sym} 420 420 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l14 lab=d1p}
 T {own well tied to X; 195 uA, not more width, keeps V_SG down and C_X small} 460 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=87u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=78u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {22.6 kOhm: 0.73 V at ss and -40 C, 0.90 V at ff and 125 C with res bcs, both at 3.0 V.
+T {20.3 kOhm: 0.66 V at ss and -40 C, 0.81 V at ff and 125 C with res bcs, both at 3.0 V.
 M1 keeps its window where the low resistor corner cuts the shift} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=32u l=32u model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 720 120 0 0 {name=l23 lab=slp}
 C {devices/lab_pin.sym} 720 180 0 0 {name=l24 lab=gp}
 T {half VBSH unit: the part of the shift that rises with VDD and falls with Vt} 760 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MBP l=1u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l25 lab=vbo}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l25 lab=vbb}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l27 lab=d1p}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l28 lab=sbp}
-T {on vbo at the density of MNO: 0.12 V drop leaves d1 room at the top of the window} 460 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=7u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {on its own gate vbb: 0.20 V of degeneration, because d1 has room that the output sinks lack} 460 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 750 0 0 {name=RBP w=7u l=24.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l29 lab=sbp}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l30 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 300 0 0 {name=MCAP l=0.5u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1580 450 0 0 {name=l45 lab=INN}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l46 lab=xn}
 C {devices/lab_pin.sym} 1620 420 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
-C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=87u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=78u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
 C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=32u l=32u model=cap_cmim spiceprefix=X m=1}
@@ -125,11 +125,11 @@ C {devices/lab_pin.sym} 1920 150 0 0 {name=l56 lab=VDD}
 C {devices/lab_pin.sym} 1920 120 0 0 {name=l57 lab=sln}
 C {devices/lab_pin.sym} 1920 180 0 0 {name=l58 lab=gn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MBN l=1u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l59 lab=vbo}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l59 lab=vbb}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l61 lab=d1n}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l62 lab=sbn}
-C {sg13g2_pr/rppd.sym} 1620 750 0 0 {name=RBN w=7u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1620 750 0 0 {name=RBN w=7u l=24.5u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1620 720 0 0 {name=l63 lab=sbn}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 300 0 0 {name=MCAN l=0.5u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -171,17 +171,17 @@ C {devices/lab_pin.sym} 420 1450 0 0 {name=l82 lab=VSS}
 C {devices/lab_pin.sym} 420 1420 0 0 {name=l83 lab=snp}
 C {devices/lab_pin.sym} 420 1480 0 0 {name=l84 lab=ssp}
 T {at the density of MNO, 120 uA; the CMFB slave carries the rest} 460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=RSP w=4.1u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 1600 0 0 {name=RSP w=4.1u l=15u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l85 lab=ssp}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l86 lab=VSS}
-T {0.10 V, the drop of RNO: the output stack has no room for more} 460 1590 0 0 0.2 0.2 {}
+T {0.125 V, the drop of RNO: the output stack has no room for more} 460 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 1450 0 0 {name=MFP l=1u w=144u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 1450 0 0 {name=l87 lab=cmc}
 C {devices/lab_pin.sym} 720 1450 0 0 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l89 lab=snp}
 C {devices/lab_pin.sym} 720 1480 0 0 {name=l90 lab=sfp}
 T {three times MD: 150 uA, so the CMFB holds the common mode within 20 mV} 760 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RFP w=3u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 720 1600 0 0 {name=RFP w=3u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 720 1570 0 0 {name=l91 lab=sfp}
 C {devices/lab_pin.sym} 720 1630 0 0 {name=l92 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1300 0 0 {name=MNCN l=0.5u w=360u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 980 1450 0 0 {name=l97 lab=vbo}
 C {devices/lab_pin.sym} 1020 1450 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 1020 1420 0 0 {name=l99 lab=snn}
 C {devices/lab_pin.sym} 1020 1480 0 0 {name=l100 lab=ssn}
-C {sg13g2_pr/rppd.sym} 1020 1600 0 0 {name=RSN w=4.1u l=13u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1020 1600 0 0 {name=RSN w=4.1u l=15u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1020 1570 0 0 {name=l208 lab=ssn}
 C {devices/lab_pin.sym} 1020 1630 0 0 {name=l209 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1450 0 0 {name=MFN l=1u w=144u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1280 1450 0 0 {name=l210 lab=cmc}
 C {devices/lab_pin.sym} 1320 1450 0 0 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 1320 1420 0 0 {name=l212 lab=snn}
 C {devices/lab_pin.sym} 1320 1480 0 0 {name=l213 lab=sfn}
-C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=RFN w=3u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1320 1600 0 0 {name=RFN w=3u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1320 1570 0 0 {name=l214 lab=sfn}
 C {devices/lab_pin.sym} 1320 1630 0 0 {name=l215 lab=VSS}
 T {The sinks hang from the local vbo diode, not from VBN: a VBN sink needs 0.57 V,
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1520 2350 0 0 {name=l124 lab=VSS}
 C {devices/lab_pin.sym} 1520 2320 0 0 {name=l125 lab=cmc}
 C {devices/lab_pin.sym} 1520 2380 0 0 {name=l126 lab=sd}
 T {diode of the slaves at their density, 50 uA} 1560 2340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 2500 0 0 {name=RD w=1u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1520 2500 0 0 {name=RD w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1520 2470 0 0 {name=l127 lab=sd}
 C {devices/lab_pin.sym} 1520 2530 0 0 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2350 0 0 {name=MDS l=1u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1220 2350 0 0 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 1220 2320 0 0 {name=l218 lab=cmd}
 C {devices/lab_pin.sym} 1220 2380 0 0 {name=l219 lab=sds}
 T {dummy of MD: both pair drains sit at the same level, no systematic offset} 900 2420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 2500 0 0 {name=RDS w=1u l=8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 1220 2500 0 0 {name=RDS w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1220 2470 0 0 {name=l220 lab=sds}
 C {devices/lab_pin.sym} 1220 2530 0 0 {name=l221 lab=VSS}
 
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 2680 1500 0 0 {name=l234 lab=vbo}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 2720 1470 0 0 {name=l236 lab=vbo}
 C {devices/lab_pin.sym} 2720 1530 0 0 {name=l237 lab=sno}
-T {sink reference at 1.1 uA/um, 0.11 V over RNO} 2760 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2720 1650 0 0 {name=RNO w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+T {sink reference at 1.1 uA/um, 0.125 V over RNO} 2760 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2720 1650 0 0 {name=RNO w=1u l=46u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 2720 1620 0 0 {name=l238 lab=sno}
 C {devices/lab_pin.sym} 2720 1680 0 0 {name=l239 lab=VSS}
 C {sg13g2_pr/rppd.sym} 3120 1050 0 0 {name=RQ w=0.5u l=150u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 3120 1350 0 0 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 3120 1320 0 0 {name=l248 lab=vcq}
 C {devices/lab_pin.sym} 3120 1380 0 0 {name=l249 lab=sqs}
 T {copy of MNO, 11 uA} 3160 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3120 1500 0 0 {name=RQS w=1u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3120 1500 0 0 {name=RQS w=1u l=46u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3120 1470 0 0 {name=l250 lab=sqs}
 C {devices/lab_pin.sym} 3120 1530 0 0 {name=l251 lab=VSS}
 
@@ -410,7 +410,7 @@ C {devices/lab_pin.sym} 3720 1500 0 0 {name=l333 lab=VSS}
 C {devices/lab_pin.sym} 3720 1470 0 0 {name=l334 lab=vcl}
 C {devices/lab_pin.sym} 3720 1530 0 0 {name=l335 lab=sts}
 T {half of MNO} 3760 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3720 1650 0 0 {name=RTS w=0.5u l=40u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 3720 1650 0 0 {name=RTS w=0.5u l=46u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 3720 1620 0 0 {name=l336 lab=sts}
 C {devices/lab_pin.sym} 3720 1680 0 0 {name=l337 lab=VSS}
 T {-------- shift current copy --------} 4300 900 0 0 0.3 0.3 {}
@@ -432,3 +432,23 @@ T {MBSP and MBSN copy it 2.5 times} 4460 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4420 1500 0 0 {name=RSH w=1u l=56u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 4420 1470 0 0 {name=l348 lab=ssh}
 C {devices/lab_pin.sym} 4420 1530 0 0 {name=l349 lab=VSS}
+T {-------- follower sink gate --------} 5000 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 5120 1050 0 0 {name=RBQ w=1u l=55.3u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 5120 1020 0 0 {name=l400 lab=VDD}
+C {devices/lab_pin.sym} 5120 1080 0 0 {name=l401 lab=sbq}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5100 1200 0 0 {name=MBQ l=0.5u w=1.67u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5080 1200 0 0 {name=l402 lab=VBP}
+C {devices/lab_pin.sym} 5120 1200 0 0 {name=l403 lab=VDD}
+C {devices/lab_pin.sym} 5120 1170 0 0 {name=l404 lab=sbq}
+C {devices/lab_pin.sym} 5120 1230 0 0 {name=l405 lab=vbb}
+T {0.22 of a pMOS unit, 11 uA} 5160 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5100 1350 0 0 {name=MBO l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5080 1350 0 0 {name=l406 lab=vbb}
+C {devices/lab_pin.sym} 5120 1350 0 0 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 5120 1320 0 0 {name=l408 lab=vbb}
+C {devices/lab_pin.sym} 5120 1380 0 0 {name=l409 lab=sbo}
+T {MBP over 20} 5160 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5120 1500 0 0 {name=RBO w=1u l=70u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 5120 1470 0 0 {name=l410 lab=sbo}
+C {devices/lab_pin.sym} 5120 1530 0 0 {name=l411 lab=VSS}
+T {0.20 V, RBP times 20} 5160 1490 0 0 0.2 0.2 {}
