@@ -125,3 +125,127 @@ in the README and in ``signoff/pending``, from the last whole run.
      - ``stab`` bench, row ``pm_follower`` (replica probe at 0 nF and
        100 nF); ``vcm`` bench, row ``vcm_load`` (at most 10 mV with 20 uA
        sunk or sourced); every other bench sinks 20 uA from VCM.
+
+2. Findings of the whole circuit at typical
+===========================================
+
+The first whole build was run from a clean clone at every corner, and the
+operating point of one gm with its bias was solved at four corners. T1 to T7
+come from that run, and V1 to V6 from one independent reading of the revised
+plan. The table below gives, for each finding, the failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At ss, -40 C and 3.0 V, v2 and v3 come up at 1.88 V and 2.02 V from
+       the supply ramp and stay there (function -85.7 dB).
+     - serious
+     - The start-up rule of V5.
+     - ``function`` bench at slow; ``startup`` bench, row
+       ``startup_sink``.
+   * - T2
+     - VCMREF falls to 0.71 V to 0.76 V at slow, which leaves the output's
+       nMOS cascode and sink 0.06 V to 0.24 V of downward swing against
+       0.40 V.
+     - serious
+     - As corrected by V1.
+     - ``window`` bench, rows ``window_gm_stack`` and
+       ``window_gmbuf_stack`` (every source and cascode, output swung 0.40 V
+       per side) at every corner, temperature and supply end.
+   * - T3
+     - Node A falls as M2's current rises, so M2 leaves saturation at the top
+       of the window (window_gm -167 mV at ss and -40 C, window_gmbuf
+       -148 mV at fast, where IM3 is -34.7 dBc).
+     - serious
+     - Node A is held by the folding cascode's standing current and size,
+       within the limit on C_X of V3.
+     - ``window`` bench, rows ``window_gm`` and ``window_gmbuf`` at every
+       corner, temperature and supply end; ``im3`` at fast.
+   * - T4
+     - The unit cell's Gamma is about 21, and noise_30 is 417 uV to 547 uV
+       over the corners.
+     - serious
+     - As corrected by V2, with three recorded design attempts.
+     - ``noise`` bench at every corner with the per-device shares; the
+       attempts in ``doc/noise.md``.
+   * - T5
+     - The gain at fc/100 is -2.5 dB at slow and 125 C, and no row sees it,
+       because the ripple rows are relative.
+     - serious
+     - As refined by V6.
+     - ``ac`` bench, rows ``passband_gain_15`` and ``passband_gain_30``
+       (within 1 dB of 0 dB) at every corner and temperature.
+   * - T6
+     - The tune deck's operating point converged only through ngspice's
+       transient fallback, which can start the filter latched, and at tt it
+       failed outright.
+     - moderate
+     - Every whole-filter deck starts from a supply ramp or from the node
+       voltages at the end of one, tune became a command bench, and a log
+       that shows the transient fallback voids the run.
+     - Every bench of the whole filter; test ``run-2.11`` of
+       ``tests/spice.test``.
+   * - T7
+     - Two rows of the README's results table (power and offset) showed
+       bench times in place of figures.
+     - moderate
+     - The table was rewritten from the last whole run's report, with the
+       source and run of every figure.
+     - Reading the README against ``build/signoff/rangmc/report.json`` of
+       the run it names.
+   * - V1
+     - Moving the common mode frees no volts: the chain RTP, MTP, M2, M1's
+       V_SG, MNCP, MSP and RSP has 0.78 V of margins at ss and -40 C and
+       0.61 V at ss and 125 C, against 0.80 V of swing and node A's drop.
+     - serious
+     - The volts are found inside the chain, and its budget is written at
+       every 3.0 V case in ``doc/stack.md``.
+     - ``window`` bench, all four window rows at slow, fast and 3.0 V.
+   * - V2
+     - With the buffer's share, 400 uV at fast and 125 C needs Gamma near
+       10, and the output sink's noise weighs 2.9 times the noise injected
+       at node A at alpha = 0.59.
+     - serious
+     - The first degeneration volts go to the output sink, and impedance
+       scaling is paid by power saved elsewhere.
+     - The three recorded attempts of ``doc/noise.md``; ``noise`` bench.
+   * - V3
+     - A tenfold M1 would put about 0.7 pF on X, the transcapacitance's zero
+       near 95 MHz and the attenuation at six times the cutoff near 34 dB.
+     - serious
+     - C_X stays below 0.15 pF and node A is held by the folding cascode,
+       not by M1's size.
+     - ``ac`` bench, row ``stopband`` at every corner and temperature.
+   * - V4
+     - The kit's Magic rules leave the n-well's junction capacitance
+       undefined, so the extracted gm would lose C_X in all nine instances.
+     - serious
+     - The extracted netlist is to carry each n-well's junction capacitance
+       from its drawn area and perimeter. It waits for the drawn gm.
+     - Listed in ``signoff/pending`` (``gm_layout``) until the drawn gm.
+   * - V5
+     - A pull-down judged at the latch itself only moves the latch, because
+       there its current equals the drivers' excess by definition.
+     - serious
+     - Each node is forced from VCMREF to VDD with its drivers' inputs at
+       the same level, and a net sink is required at every level down to
+       where the followers recover, with each pull-down off at +0.40 V per
+       side.
+     - ``startup`` bench, rows ``startup_sink`` and ``pulldown_off``;
+       ``function`` from the supply ramp at every corner.
+   * - V6
+     - The buffer alone does not restore the passband gain: of -2.5 dB at
+       slow and 125 C, -1.9 dB is the buffer and -0.6 dB the core.
+     - moderate
+     - The buffer's gain is held at 0.95 or more at every corner, and the
+       core's output stack is repaired with V1.
+     - ``buffer`` bench (gain_ref); rows ``passband_gain_15`` and
+       ``passband_gain_30``.
