@@ -20,6 +20,10 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 14. **Latch release at ss and -40 C.** With the wider cascode, node A sat lower in the latched state, and the pull-down with its well on VDD (threshold 1.05 V) never turned on. The pull-downs' wells are now tied to their sources.
 15. **gmbuf window.** M2's current swings from 70 uA to 2.4 mA in the buffer, so node A moved and M1 lost its drain voltage when M2 was nearly off (-62 mV at tt). The buffer's cascode, M1 and M2 were widened and its level shift raised by 7 percent, with no added current.
 16. **Gamma rose with the cascodes.** The cascodes took headroom from the sinks' degeneration, and the wider output cascode lowered node A's impedance, which raises the tuning transistor's noise. More degeneration brought Gamma back from 23.8 to about 21, which still misses the target of 8 (see `signoff/pending`).
+17. **No start-up at ss, -40 C and 3.0 V.** From the supply ramp, v2 and v3 came up at 1.88 V and 2.02 V and stayed there (function -85.7 dB). The pull-down gated by M1's drain was judged at the latch, where its current equals the drivers' excess by definition. The pull-downs are now gated from M2's gate, one level shift above d1, and sized so that every node sinks at least 20 uA at every common-mode level from VCMREF + 0.40 V to VDD (startup bench).
+18. **The 3.0 V chain did not fit.** At ss and 125 C the margins of RTP, MTP, M2, M1's V_SG, MNCP, MSP and RSP added up to 0.61 V against 0.80 V of swing and node A's travel. The devices of the chain now run at low current density from local gates, M1 carries a lower constant current, the resistor drops were cut, and node A is held by more standing current in a wider folding cascode (doc/stack.md).
+19. **gmbuf's window collapsed when VCMREF moved.** The new replica raised VCMREF by 0.2 V to 0.4 V, and M2 of gmbuf ran out of room at the top of its window (margin -201 mV at tt and -40 C). Its top source got a local gate and less drop, M2 and the folding cascode were widened, and its output common mode now sits 0.13 V to 0.36 V above VCMREF.
+20. **Noise rose with the stack.** Every source in the chain gave up degeneration to make room for the swing, so the unit cell's Gamma rose from about 21 to about 35 and noise_30 rose to 552 uV to 672 uV at tt. It stays listed in `signoff/pending`.
 
 ## 2. Test-mode cells
 
@@ -38,6 +42,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 7. **Per-device noise totals.** ngspice's integrated total for a Verilog-A device (the kit's MOS and rppd) is wrong, 89.8 V for a resistor whose named sources give 31 uV. The noise bench sums each device's named sources itself.
 
 8. **Operating point by the transient fallback.** The tune deck's plain operating point needed ngspice's transient fallback, and at tt, 27 C and 3.3 V that fallback itself stopped with "timestep too small", so the run gave no value. The command benches' first operating point took the same path. Every whole-filter deck now takes its nodesets from the end of a 3 us supply ramp, after which Newton converges at once (1.5 s against 13 s), tune is a command bench on that anchor, and a log that shows the transient fallback voids the run.
+
+9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB), because the cells' phase lag at 30 MHz grows from 2.4 degrees to 5.5 degrees with temperature and process, while the rppd lead in series with the biquad capacitors shrinks at bcs. The lead resistors are now rsil, whose resistance rises with temperature, and Ca was raised. No setting of Ca and the lead met both ripple rows at both corners in the AC runs made (fast, 125 C at 30 MHz against slow, 125 C at 15 MHz), so the remaining miss is listed.
 
 ## 4. Measurement procedures
 
