@@ -45,39 +45,40 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the schematic at the typical corner (tt, 3.3 V, 27 C, and -40 C and 125 C where a row also runs there, and 3.0 V and 3.6 V for the tune rows). They come from the last whole CI run, of 23 December 2026 (`make check` on a clean clone of the commit that added the vcm bench, `build/signoff/rangmc/report.json`). The slow and fast corners of the same run, and every row not met, are in `signoff/pending`.
+The figures below are from the schematic, in the whole sign-off run of 23 December 2026 (`signoff run signoff/rangmc.toml` on the commit that added the present `signoff/pending`, `build/signoff/rangmc/report.json`). Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. Every row not met is in `signoff/pending`.
 
-| Row | Figure | Limit | At tt | Status at tt |
+| Row | Figure | Limit | Worst (range) | Status |
 |---|---|---|---|---|
-| function_tt | 2 MHz gain from power-up | -1 dB to 1 dB | -0.77 dB | met |
-| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 8.1 MHz to 8.9 MHz | met |
-| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 40.3 MHz to 44.4 MHz | met |
-| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.63 dB to 0.78 dB | met |
-| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 0.56 dB to 0.89 dB | met |
-| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 54.3 dB to 57.0 dB | met |
-| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc) | -51.7 dBc | met, stretch missed |
-| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc) | -56.1 dBc | met, stretch missed |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 417 uV to 503 uV | missed |
-| test_ratio_15, test_k15_typical | K15 deviation from its typical value | 5 %, 0.5 % | 0.0002 % (K15 = 0.8907) | met |
-| test_ratio_30, test_k30_typical | K30 deviation from its typical value | 5 %, 0.5 % | 0.0003 % (K30 = 0.8562) | met |
-| power | Power, TEST low | 1 | 6 s | 6 s |
-| pm_follower | Least follower-loop phase margin | at least 55 degrees | 61.0 to 64.6 degrees | met |
-| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 95.5 to 96.9 degrees | met |
-| buffer_pole | Buffer load pole | at least 150 MHz | 175.7 MHz to 210.2 MHz | met |
-| offset | Output offset at VTUNE = 0 V, systematic | 33 | 9 s | 222 s |
-| offset_mismatch | Output offset at VTUNE = 0 V, mismatch | reported | 3 sigma 185 mV (30 samples) | reported |
+| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.74 dB at fast (-0.74 dB to -0.53 dB) | met |
+| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 9.2 MHz at fast, 125 C, 3.0 V (7.6 MHz to 9.2 MHz) | met |
+| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 35.5 MHz at slow, 125 C, 3.0 V (35.5 MHz to 54.1 MHz) | met |
+| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.95 dB at slow, 125 C | met |
+| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.16 dB at fast, 125 C (0.60 dB to 1.16 dB) | missed |
+| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 52.7 dB at slow, -40 C | met |
+| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -48.8 dBc at fast (-57.0 dBc to -48.8 dBc), -52.9 dBc at tt | missed at fast |
+| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -59.7 dBc at fast | met |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 680 uV at fast, 125 C (485 uV to 680 uV) | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.60 % and -2.70 % | met |
+| test_k15_typical, test_k30_typical | K15 = 0.87065, K30 = 0.81389 at tt | 0.5 % | 0.0004 % | met |
+| power | Power, TEST low, tt | at most 60 mW | 56.7 mW | met |
+| pm_follower | Least follower-loop phase margin | at least 55 degrees | 75.0 degrees | met |
+| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 80.4 degrees | met |
+| buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | met |
 | model_fc | Model against transistors, cutoff | at most 3 % | no model yet | open |
-| window_gm | Follower margin of gm at 0.40 V per side (project row) | at least 0 mV | -26.8 mV to 59.4 mV | missed at 125 C |
-| window_gmbuf | Follower margin of gmbuf (project row) | at least 0 mV | -26.6 mV to 49.0 mV | missed at 125 C |
-| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 158 mV, 197 mV | met |
-| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13, 26 | met |
-| vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 7.0 mV to 9.3 mV | met |
+| window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.7 mV and 0.6 mV | met |
+| window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 16.0 mV and 43.7 mV | met |
+| passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.70 dB and -0.59 dB | met |
+| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 120 uA at slow, -40 C | met |
+| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 1.2e-5 uA | met |
+| vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | met |
+| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 193 mV and 226 mV at slow | met |
+| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | met |
 
-The noise bench lists the largest device contributions at each run. Grouped by device over every cell, the tt run at 27 C gives the tuning transistors 12 % of the output noise power, the output sinks with their degeneration 21 %, the top sources 21 %, the follower sinks 17 %, the core resistors 6 % and the buffer under 2 %.
+The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md` and the noise attempts in `doc/noise.md`.
 
 ## 4. Use
 
-The main job runs every bench once at the typical corner and prints the table of rows:
+The main job runs every bench once at the typical corner, all side by side with one run folder each, and prints the table of rows:
 
     make typical
 
@@ -89,6 +90,8 @@ The test command, which `.ci/run` calls, netlists the cells, runs the measuremen
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI and have not been run on the present cells (`signoff/pending`).
+
 ## 5. Benches
 
 The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 kOhm and TEST with 1 ns edges, feed IREF with 50 uA, sink 20 uA from VCM, and load the outputs with RL and 2 pF of cap_cmim per side and SLICE with 0.2 pF (`benches/harness.spice`). The 15 MHz and 30 MHz settings are found by each bench's own search at its corner and temperature, and a setting that cannot be reached prints no value. The benches are listed below with their time in the last whole run.
@@ -96,7 +99,7 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
 | function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 39 s | 112 s |
-| tune | deck, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 102 s | 607 s |
+| tune | Tcl, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 102 s | 607 s |
 | ac | Tcl, searches for both settings, AC | 9 | 94 s | 682 s |
 | im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 174 s | 353 s |
 | noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 52 s | 366 s |
@@ -105,8 +108,9 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 | stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 82 s | 580 s |
 | buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 4 s |
 | offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 9 s | 222 s |
-| window | deck, DC sweep of gm and gmbuf to 0.40 V per side | 9 | 2 s | 8 s |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | under 1 s | 3 s |
+| window | deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 9 | 2 s | 8 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM |
+| startup | deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | under 1 s | 3 s |
 
 The times are wall times of each run, taken from its run folder. The whole CI run took 13.0 minutes on 8 cores, with 65 CPU minutes.
 
