@@ -99,7 +99,7 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
 | function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 39 s | 112 s |
-| tune | Tcl, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 102 s | 607 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 102 s | 607 s |
 | ac | Tcl, searches for both settings, AC | 9 | 94 s | 682 s |
 | im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 174 s | 353 s |
 | noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 52 s | 366 s |
@@ -108,11 +108,11 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 | stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 82 s | 580 s |
 | buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 4 s |
 | offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 9 s | 222 s |
-| window | deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 9 | 2 s | 8 s |
+| window | deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | not timed | not timed |
 | vcm | deck, bias alone, 20 uA sunk and sourced at VCM |
-| startup | deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | under 1 s | 3 s |
+| startup | deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | not timed | not timed |
 
-The times are wall times of each run, taken from its run folder. The whole CI run took 13.0 minutes on 8 cores, with 65 CPU minutes.
+The times are wall times of each run, taken from its run folder in the first whole run of the filter at typical, before the corner work. They have not been taken again since, so the rows marked not timed have no figure, and the tune bench, now a command bench, took 10 s a run in one timed run at tt. The whole sign-off run of 23 December 2026 took 830 s for its spec check on 8 cores.
 
 ## 6. Files
 
