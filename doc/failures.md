@@ -24,6 +24,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 18. **The 3.0 V chain did not fit.** At ss and 125 C the margins of RTP, MTP, M2, M1's V_SG, MNCP, MSP and RSP added up to 0.61 V against 0.80 V of swing and node A's travel. The devices of the chain now run at low current density from local gates, M1 carries a lower constant current, the resistor drops were cut, and node A is held by more standing current in a wider folding cascode (doc/stack.md).
 19. **gmbuf's window collapsed when VCMREF moved.** The new replica raised VCMREF by 0.2 V to 0.4 V, and M2 of gmbuf ran out of room at the top of its window (margin -201 mV at tt and -40 C). Its top source got a local gate and less drop, M2 and the folding cascode were widened, and its output common mode now sits 0.13 V to 0.36 V above VCMREF.
 20. **Noise rose with the stack.** Every source in the chain gave up degeneration to make room for the swing, so the unit cell's Gamma rose from about 21 to about 35 and noise_30 rose to 552 uV to 672 uV at tt. It stays listed in `signoff/pending`.
+21. **IM3 at the 15 MHz setting at fast.** im3_15 was -48.8 dBc at fast against -50 dBc. In the filter the third-order products appear at v2 and v3 (-48.4 dBc at v2) and not at v1, and they grow as the cube of v2's swing. In one gm driven with the two tones, X follows the input at -75 dBc while the output current is at -65 dBc, so the products arise in the current path after the core resistor. Replacing the core resistors by ideal ones, removing the latch pull-downs or raising the CMFB sense resistors changed nothing; widening M1, M2, the second cascode or the level-shift capacitor moved the figure by less than 0.5 dB; doubling the core resistor (half the signal current and half G) removed 11 dB. The cell's IM3 depends on where the tuning transistor sits: with the transistor at 88 um the 15 MHz setting moves from VTUNE = 1.61 V to 2.12 V at fast, where the cell gives -68 dBc to -76 dBc instead of -65 dBc. The tuning transistor is now 88 um (44 um before). In the filter im3_15 became -50.5 dBc at fast, -56.5 dBc at tt and -66.2 dBc at slow (im3 bench, one corner each). ripple_30 at fast rose by 0.02 dB, and the tuning range at fast became 4.3 MHz to 54 MHz. The fast corner has 0.5 dB of margin left, and the 60 dBc goal at tt is still missed.
 
 ## 2. Test-mode cells
 
@@ -43,7 +44,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 8. **Operating point by the transient fallback.** The tune deck's plain operating point needed ngspice's transient fallback, and at tt, 27 C and 3.3 V that fallback itself stopped with "timestep too small", so the run gave no value. The command benches' first operating point took the same path. Every whole-filter deck now takes its nodesets from the end of a 3 us supply ramp, after which Newton converges at once (1.5 s against 13 s), tune is a command bench on that anchor, and a log that shows the transient fallback voids the run.
 
-9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB), because the cells' phase lag at 30 MHz grows from 2.4 degrees to 5.5 degrees with temperature and process, while the rppd lead in series with the biquad capacitors shrinks at bcs. The lead resistors are now rsil, whose resistance rises with temperature, and Ca was raised. No setting of Ca and the lead met both ripple rows at both corners in the AC runs made (fast, 125 C at 30 MHz against slow, 125 C at 15 MHz), so the remaining miss is listed.
+9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
 ## 4. Measurement procedures
 

@@ -1,0 +1,32 @@
+# rangmc passband ripple over the corners
+
+## 1. Analysis
+
+The ripple rows take the largest minus the smallest gain from fc/100 to fc/1.1675 at each setting. A 0.5 dB Chebyshev response gives 0.5 dB. A biquad Q above its design value raises the peak near the band edge (shown below as pk, the peak above the gain at fc/100). A Q below it deepens the dip (lo). The limit of 1 dB leaves about 0.5 dB for either.
+
+Three things move the Q of the biquad and the pole of the first-order section against each other.
+
+1. **The passives' corners.** The biquad capacitors sit on rsil lead resistors, whose zero offsets the cells' excess phase. The lead is R times C, so it follows rsil (6.02, 7.0 and 7.98 Ohm per square at bcs, typ and wcs) and the MIM (0.9, 1.0 and 1.1 times 1.5 fF/um^2). The product spans 0.77 to 1.25 of its typical value. Each node also carries the cells' own capacitance, which does not follow the MIM. At v1 that capacitance is about a quarter of the node, at v2 about two thirds and at v3 about a fifth. So the MIM corner also moves the real pole against the complex pair, and Ca against Cb. The fast corner has bcs passives and the slow corner wcs, so fast gets less lead (Q high) and slow more (Q low).
+2. **The tuning point.** The cell's phase lag grows with VTUNE as well as with frequency, because the tuning transistor shunts node A less when VTUNE is high. At tt, 27 C and 30 MHz, the lag is 1.6 degrees at the 15 MHz setting's VTUNE and 2.26 degrees at the 30 MHz setting's. The lead grows only with frequency. The cells' output conductance is a loss, which weighs more where G is smaller, at the 15 MHz setting. The 30 MHz setting therefore runs at a higher Q than the 15 MHz setting at every corner.
+3. **Temperature.** The lag at the 30 MHz setting is 1.9 degrees at -40 C, 2.26 degrees at 27 C and 2.9 degrees to 3.1 degrees at 125 C. It hardly moves with the device corner (2.85 degrees at fast and 3.07 degrees at slow, both at 125 C). The rsil lead (3100 ppm/K) tracks this.
+
+The worst cases lie at opposite ends: fast, 125 C at the 30 MHz setting (Q high) and slow, 125 C at the 15 MHz setting (Q low). The passives cause most of the spread. With res and cap at typ but the devices and supply of each corner, fast 125 C gives 0.67 dB at 30 MHz (1.14 dB with its own passives), and slow 125 C gives 0.69 dB at 15 MHz (0.955 dB). Setting only the MIM to its typical area at fast 125 C gives 0.84 dB at 30 MHz. Setting only C1 to it (so that the real pole sits where it does at typ) gives 0.92 dB.
+
+## 2. Attempts
+
+Every figure below is from the schematic. Each comes from AC runs of the whole filter on the cells of commit f70b136 (tuning transistor 44 um), made on 23 December 2026 with variants of `spice/rangmc.spice`. The runs use the ac bench's procedures (bench::response at 200 points per decade, measure::cutoff, measure::ripple) and a 10-step VTUNE search for each setting. The corner cases are those of the ac bench: fast is ff, 3.6 V, res and cap bcs; slow is ss, 3.0 V, res and cap wcs. The starting point (rsil 45 um, Ca 23.5 um, Cb 44.6 um, C1 37.1 um) gives 1.14 dB at fast 125 C and 30 MHz and 0.955 dB at slow 125 C and 15 MHz in the same runs.
+
+| No. | Change | Reason | fast 125 C, 30 MHz | slow 125 C, 15 MHz | tt 27 C, 15 and 30 MHz |
+|---|---|---|---|---|---|
+| 1a | lead rsil 60 um, Ca 24.5 um | more lead for the fast corner, and Ca raised to restore Q at tt | 0.91 dB (pk 0.75) | 1.08 dB (lo -1.07) | not run |
+| 1b | lead rsil 35 um, Ca 22.5 um | less lead for the slow corner | 1.30 dB (pk 1.13) | 0.90 dB (lo -0.83) | not run |
+| 2a | lead rsil 30 um in series with rppd w=5u l=2u | the rppd part follows the core resistor, so that part of the lead follows alpha, as the lag does | 1.16 dB | 0.92 dB | 0.72 and 0.64 dB |
+| 2b | lead rsil 20 um in series with rppd w=5u l=3.4u | more of the lead on rppd | 1.20 dB | 0.89 dB | 0.72 and 0.64 dB |
+| 3a | lead rsil 30 um, Ca 20 um, Cb 47 um | less lead (less spread from R times C), Q lowered by the capacitor ratio | 0.89 dB | 1.17 dB (lo -1.10) | 0.98 and 0.61 dB |
+| 3b | lead rsil 22 um, Ca 18 um, Cb 48.4 um | further along the same line | 0.75 dB | 1.27 dB (lo -1.20) | 1.13 and 0.62 dB |
+
+Attempt 1 trades one end against the other. The series lead of attempt 2 made the fast end worse, because the rppd part scales with rppd and the MIM, which are both low at the fast corner, so the lead still shrinks there. Attempt 3 narrows the spread over the corners at the 30 MHz setting, but the two settings move apart (1.13 dB at 15 MHz against 0.62 dB at 30 MHz at tt in 3b), and the slow end at 15 MHz goes further out.
+
+## 3. Conclusion
+
+No setting of the capacitors and the lead met both ripple rows at both ends. The schematic keeps the starting point. The spread comes from the passives' corners through the lead and the cells' own capacitance, and from the difference between the two tuning points. A resistor with a different corner has the same sign, because every kit resistor and the MIM are low together at the fast corner. Closing the row would need a lead that follows G rather than R times C, or a Q-tuning loop beside the frequency tuning. Both are changes of architecture. ripple_30 stays listed in `signoff/pending` with the figure of the last whole run.
