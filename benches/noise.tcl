@@ -62,14 +62,21 @@ dict for {generator value} $totals {
         dict set power $parent [expr {$sum + $value ** 2}]
     }
 }
+
+# A noise generator's device, as its place under the filter (xg1.xmtune)
+proc place_of {generator} {
+    regsub {^n\.xdut\.} $generator {} place
+    regsub {\.n(sg13_\w+|\w+)$} $place {} place
+    return $place
+}
+
 set devices {}
 dict for {device sum} $power {
     lappend devices [list $device [expr {sqrt($sum)}]]
 }
 foreach device [lrange [lsort -real -decreasing -index 1 $devices] 0 14] {
     lassign $device generator value
-    regsub {^n\.xdut\.} $generator {} place
-    regsub {\.n(sg13_\w+|\w+)$} $place {} place
+    set place [place_of $generator]
     bench::note [format "noise of %-24s %8.1f uV" $place [expr {1e6 * $value}]]
 }
 
@@ -78,9 +85,7 @@ foreach device [lrange [lsort -real -decreasing -index 1 $devices] 0 14] {
 set total [expr {[dict get $totals ""] ** 2}]
 set groups [dict create]
 dict for {device sum} $power {
-    regsub {^n\.xdut\.} $device {} place
-    regsub {\.n(sg13_\w+|\w+)$} $place {} place
-    lassign [split $place .] instance name
+    lassign [split [place_of $device] .] instance name
     if {$name eq ""} {
         continue
     }

@@ -5,16 +5,20 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
-lassign $argv config samples output
-if {$config eq "" || ![string is integer -strict $samples] || $samples < 2 || $output eq ""} {
-    puts stderr "usage: tclsh tools/kspread.tcl CONFIG SAMPLES OUTPUT"
+lassign $argv config samples output reuse
+if {$config eq "" || ![string is integer -strict $samples] || $samples < 2 || $output eq ""
+        || $reuse ni {"" --reuse}} {
+    puts stderr "usage: tclsh tools/kspread.tcl CONFIG SAMPLES OUTPUT ?--reuse?"
     exit 2
 }
 
 # A failing row is a result here, so the exit status of signoff sim is not
-# used; each sample's figures are read from its own run log.
-catch {exec signoff sim $config testmode --corner tt --samples $samples -j [exec nproc] 2>@1} text
-puts $text
+# used; each sample's figures are read from its own command log. --reuse
+# reads the sample folders of the previous run again without running.
+if {$reuse eq ""} {
+    catch {exec signoff sim $config testmode --corner tt --samples $samples -j [exec nproc] 2>@1} text
+    puts $text
+}
 set folders [lsort -dictionary [glob -nocomplain -type d build/signoff/*.sim.testmode/spec/testmode/tt_sample_*]]
 if {[llength $folders] != $samples} {
     puts stderr "expected $samples sample folders, found [llength $folders]"
@@ -27,7 +31,7 @@ if {[llength $folders] != $samples} {
 
 set table {}
 foreach folder $folders {
-    set handle [open [file join $folder run.log]]
+    set handle [open [file join $folder command.log]]
     set log [read $handle]
     close $handle
     set entry [list [lindex [split [file tail $folder] _] end]]
@@ -52,7 +56,8 @@ puts $handle "This record is written by tools/kspread.tcl (make kspread), which 
     $config at tt with $samples fixed-seed mismatch samples through `signoff sim`, outside CI. It was\
     made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from commit\
     [exec git rev-parse --short HEAD], and every figure comes from the schematic. A sample that\
-    printed no figure is listed as such and left out of the statistics."
+    printed no figure is listed as such and left out of the statistics.[expr {$reuse eq "" ? "" :
+    " The sample folders are those of the previous run of this tool, read again with --reuse."}]"
 puts $handle ""
 puts $handle "The samples are listed below, with the deviation from the committed K15 and K30."
 puts $handle ""

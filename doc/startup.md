@@ -32,9 +32,11 @@ The pull-down devices are listed below.
 | Cell | Device | Size | Gate | Source and well | Drain |
 |---|---|---|---|---|---|
 | gm | MLCP, MLCN | w = 27 um, l = 0.4 um, ng = 6 | gp, gn | OUTN, OUTP | VSS |
-| gmbuf | MLCP, MLCN | w = 100 um, l = 0.4 um, ng = 20 | gp, gn | OUTN, OUTP | VSS |
+| gmbuf | MLCP, MLCN | w = 240 um, l = 0.4 um, ng = 48 | gp, gn | OUTN, OUTP | VSS |
 
-The gate sits one level shift (I(MLP) times RLSP) above d1. The shift is 0.29 V at ss and -40 C and 1.12 V at ff and 125 C, because VBSH rises with VDD and falls with the threshold. The pull-down therefore keeps its drive at the slow corner and is held off hardest at the fast corner, where its threshold is lowest. With the gate on d1, the crossed cells at ff and 125 C put 0.83 V across the gate at 0.40 V per side, and the old device leaked 12.8 uA there. A well on VDD cured the leakage but raised the threshold at ss so far that the device turned on only after the node had latched.
+The gate sits one level shift above d1, RLSP times a fixed part from VBP and a VBSH part. The shift is 0.59 V at ss and -40 C and 0.99 V at ff and 125 C in the present gm (doc/stack.md, section 1), because VBSH rises with VDD and falls with the threshold. The pull-down therefore keeps its drive at the slow corner and is held off hardest at the fast corner, where its threshold is lowest. With the gate on d1, the crossed cells at ff and 125 C put 0.83 V across the gate at 0.40 V per side, and the old device leaked 12.8 uA there. A well on VDD cured the leakage but raised the threshold at ss so far that the device turned on only after the node had latched.
+
+The analysis below was made on the first cut of the start-up fix, before the 3.0 V stack was redesigned, and its currents and levels are those of that cut. The rule still holds, and the bench judges the present cells.
 
 As a half leaves its window, the top current that M1 loses goes to the output almost one for one. The net sink of one cell output at level L is therefore
 
@@ -58,28 +60,20 @@ The biquad's Q setting in the filter has to absorb the rise at the slow and fast
 
 ## 4. Results
 
-The figures below are from the schematic, `signoff sim signoff/rangmc.toml startup` at each corner and temperature.
+The figures below are from the schematic, `signoff sim signoff/rangmc.toml startup` at each corner and temperature, run on 23 December 2026 on the cells of commit 5077e20 (tuning transistor 88 um). They are the bench's least net sink of each node side over every judged level and its largest pull-down current.
 
 | Corner | Temp (C) | VCMREF (V) | v1 (uA) | v2 (uA) | v3 (uA) | out (uA) | Pull-down (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 0.987 | 74.2 | 185.5 | 74.2 | 281.8 | 2.9e-10 |
-| tt | 27 | 0.970 | 78.0 | 194.9 | 78.0 | 266.4 | 2.1e-7 |
-| tt | 125 | 0.957 | 68.8 | 172.0 | 68.8 | 238.2 | 8.5e-5 |
-| slow | -40 | 0.756 | 37.7 | 94.3 | 37.7 | 99.7 | 8.5e-7 |
-| slow | 27 | 0.730 | 33.9 | 84.9 | 33.9 | 79.8 | 2.9e-5 |
-| slow | 125 | 0.709 | 26.5 | 66.1 | 26.5 | 50.7 | 1.1e-3 |
-| fast | -40 | 1.211 | 49.0 | 122.4 | 49.0 | 246.8 | 8.5e-13 |
-| fast | 27 | 1.229 | 54.6 | 136.6 | 54.6 | 250.7 | 6.2e-9 |
-| fast | 125 | 1.266 | 53.3 | 133.2 | 53.3 | 231.2 | 1.9e-5 |
+| tt | -40 | 1.252 | 255.7 | 639.1 | 255.7 | 156.0 | 5.0e-12 |
+| tt | 27 | 1.249 | 247.4 | 618.5 | 247.4 | 169.9 | 8.6e-9 |
+| tt | 125 | 1.249 | 225.9 | 564.7 | 225.9 | 178.3 | 7.4e-6 |
+| slow | -40 | 0.956 | 120.1 | 300.1 | 120.1 | 147.8 | 1.3e-11 |
+| slow | 27 | 0.950 | 142.8 | 356.9 | 142.8 | 160.7 | 1.5e-8 |
+| slow | 125 | 0.944 | 175.9 | 439.8 | 175.9 | 168.2 | 9.6e-6 |
+| fast | -40 | 1.527 | 253.0 | 632.5 | 253.0 | 164.5 | 1.3e-12 |
+| fast | 27 | 1.533 | 247.4 | 618.5 | 247.4 | 180.8 | 3.9e-9 |
+| fast | 125 | 1.544 | 228.7 | 571.8 | 228.7 | 192.0 | 5.4e-6 |
 
-The same bench on the earlier pull-downs gave -128 uA on v1 and -743 uA on the output at ss and -40 C, and 12.8 uA of pull-down current at ff and 125 C.
+The least sink is 120 uA on v1 and v3 at slow and -40 C, against the row's 20 uA. The largest pull-down current is 9.6e-6 uA at slow and 125 C, against 1 uA. The same bench on the earlier pull-downs (gate on d1, first cells) gave -128 uA on v1 and -743 uA on the output at ss and -40 C, and 12.8 uA of pull-down current at ff and 125 C.
 
-The function bench, which starts from the supply ramp and takes both inputs to VDD and back, gives the gains below. The node common modes at 1.95 us, after the ramp and before the burst, come from a copy of the function deck with the node voltages printed.
-
-| Corner | Gain (dB) | VCMREF (V) | v1 (V) | v2 (V) | v3 (V) | Output (V) |
-|---|---|---|---|---|---|---|
-| tt | -0.77 | 0.970 | 0.997 | 0.996 | 0.997 | 0.894 |
-| slow | -0.91 | 0.756 | 0.768 | 0.766 | 0.768 | 0.649 |
-| fast | -1.03 | 1.266 | 1.373 | 1.373 | 1.373 | 1.293 |
-
-Every node starts at every corner. The fast corner's nodes sit 0.11 V above VCMREF with the earlier pull-downs as well, and its gain was -1.35 dB with them.
+The function bench starts from the supply ramp and takes both inputs to VDD and back. Its gain is judged by the row function at every corner, and its figures are in the README's results table.
