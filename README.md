@@ -74,7 +74,7 @@ The figures below are from the schematic, in the whole sign-off run of 23 Decemb
 | test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 193 mV and 226 mV at slow | met |
 | test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | met |
 
-The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md` and the noise attempts in `doc/noise.md`.
+The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md` the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
 
 ## 4. Use
 
@@ -90,7 +90,7 @@ The test command, which `.ci/run` calls, netlists the cells, runs the measuremen
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
-`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI and have not been run on the present cells (`signoff/pending`).
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI. Both were run on 23 December 2026 on the present cells. Over the 10 samples the mean K15 is 0.87310 with a sigma of 1.27 percent, and the mean K30 is 0.81838 with a sigma of 0.92 percent (`doc/records/kspread.md`). `make crossings` found the windows short at ss devices with low R and C at 3.0 V (`signoff/pending`). The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value.
 
 ## 5. Benches
 

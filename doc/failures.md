@@ -25,6 +25,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 19. **gmbuf's window collapsed when VCMREF moved.** The new replica raised VCMREF by 0.2 V to 0.4 V, and M2 of gmbuf ran out of room at the top of its window (margin -201 mV at tt and -40 C). Its top source got a local gate and less drop, M2 and the folding cascode were widened, and its output common mode now sits 0.13 V to 0.36 V above VCMREF.
 20. **Noise rose with the stack.** Every source in the chain gave up degeneration to make room for the swing, so the unit cell's Gamma rose from about 21 to about 35 and noise_30 rose to 552 uV to 672 uV at tt. It stays listed in `signoff/pending`.
 21. **IM3 at the 15 MHz setting at fast.** im3_15 was -48.8 dBc at fast against -50 dBc. In the filter the third-order products appear at v2 and v3 (-48.4 dBc at v2) and not at v1, and they grow as the cube of v2's swing. In one gm driven with the two tones, X follows the input at -75 dBc while the output current is at -65 dBc, so the products arise in the current path after the core resistor. Replacing the core resistors by ideal ones, removing the latch pull-downs or raising the CMFB sense resistors changed nothing; widening M1, M2, the second cascode or the level-shift capacitor moved the figure by less than 0.5 dB; doubling the core resistor (half the signal current and half G) removed 11 dB. The cell's IM3 depends on where the tuning transistor sits: with the transistor at 88 um the 15 MHz setting moves from VTUNE = 1.61 V to 2.12 V at fast, where the cell gives -68 dBc to -76 dBc instead of -65 dBc. The tuning transistor is now 88 um (44 um before). In the filter im3_15 became -50.5 dBc at fast, -56.5 dBc at tt and -66.2 dBc at slow (im3 bench, one corner each). ripple_30 at fast rose by 0.02 dB, and the tuning range at fast became 4.3 MHz to 54 MHz. The fast corner has 0.5 dB of margin left, and the 60 dBc goal at tt is still missed.
+22. **Windows short at ss devices with low R and C.** make crossings gave window_gm -76 mV, window_gmbuf -101 mV and window_gm_stack -7.6 mV at ss, 3.0 V and res and cap bcs. The replica in bias sets VCMREF with a fixed level-shift current through rppd, so VCMREF rises where rppd is low, and M2 loses its room at the top of the window. Open, and listed in `signoff/pending`. A shift current inverse to the resistor, like VBSH, would remove it.
+23. **Output nodes at ff devices with high R and C.** make crossings gave startup_sink -361 uA at ff, 3.6 V, res and cap wcs and -40 C, on the output nodes only, and function -1.02 dB at 125 C. Not analysed yet, and listed in `signoff/pending`.
 
 ## 2. Test-mode cells
 
@@ -51,3 +53,4 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.
 2. **Silent missing vector.** `print v(missing)` only warns in ngspice 45, so a figure can vanish. That warning is an error in the ngspice runner.
 3. **Wrong kit picked up.** With the kit's start-up file and PDK left at another kit, ngspice cannot load the device libraries. PDK is set to ihp-sg13g2, and such a run fails.
+4. **K spread read the wrong log.** tools/kspread.tcl looked for run.log in each sample folder, but a command bench writes its figures to command.log, so the first make kspread ran the ten samples and then stopped. The tool now reads command.log, and `--reuse` reads the sample folders of that run again without running them.
