@@ -49,27 +49,27 @@ The figures below are from the schematic, in the whole sign-off run of 23 Decemb
 
 | Row | Figure | Limit | Worst (range) | Status |
 |---|---|---|---|---|
-| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.74 dB at fast (-0.74 dB to -0.53 dB) | met |
-| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 9.2 MHz at fast, 125 C, 3.0 V (7.6 MHz to 9.2 MHz) | met |
+| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.93 dB at fast (-0.93 dB to -0.59 dB), -0.73 dB at tt | met |
+| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 5.0 MHz at fast, 27 C, 3.0 V (4.2 MHz to 5.0 MHz) | met |
 | tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 35.5 MHz at slow, 125 C, 3.0 V (35.5 MHz to 54.1 MHz) | met |
-| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.95 dB at slow, 125 C | met |
-| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.16 dB at fast, 125 C (0.60 dB to 1.16 dB) | missed |
-| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 52.7 dB at slow, -40 C | met |
-| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -48.8 dBc at fast (-57.0 dBc to -48.8 dBc), -52.9 dBc at tt | missed at fast |
-| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -59.7 dBc at fast | met |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 680 uV at fast, 125 C (485 uV to 680 uV) | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.60 % and -2.70 % | met |
-| test_k15_typical, test_k30_typical | K15 = 0.87065, K30 = 0.81389 at tt | 0.5 % | 0.0004 % | met |
+| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.95 dB at slow, 125 C (0.66 dB to 0.95 dB) | met |
+| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.18 dB at fast, 125 C (0.59 dB to 1.18 dB; 1.03 dB at fast, 27 C) | missed at fast |
+| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 52.8 dB at slow, -40 C | met |
+| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -50.5 dBc at fast (-66.2 dBc to -50.5 dBc), -56.5 dBc at tt | met (stretch missed) |
+| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.3 dBc at slow (-69.8 dBc to -64.3 dBc), -64.8 dBc at tt | met |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 681 uV at fast, 125 C (486 uV to 681 uV) | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.66 % at slow and -2.75 % at fast | met |
+| test_k15_typical, test_k30_typical | K15 = 0.87088, K30 = 0.81516 at tt | 0.5 % | 0.0004 % | met |
 | power | Power, TEST low, tt | at most 60 mW | 56.7 mW | met |
-| pm_follower | Least follower-loop phase margin | at least 55 degrees | 75.0 degrees | met |
+| pm_follower | Least follower-loop phase margin | at least 55 degrees | 74.8 degrees at slow, -40 C | met |
 | pm_cmfb | Least CMFB phase margin | at least 55 degrees | 80.4 degrees | met |
 | buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | met |
 | model_fc | Model against transistors, cutoff | at most 3 % | no model yet | open |
 | window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.7 mV and 0.6 mV | met |
 | window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 16.0 mV and 43.7 mV | met |
 | passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.70 dB and -0.59 dB | met |
-| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 120 uA at slow, -40 C | met |
-| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 1.2e-5 uA | met |
+| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 120 uA at slow, -40 C (120 uA to 192 uA) | met |
+| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.6e-6 uA at slow, 125 C | met |
 | vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | met |
 | test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 193 mV and 226 mV at slow | met |
 | test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | met |
