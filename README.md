@@ -74,7 +74,7 @@ The figures below are from the schematic, in the whole sign-off run of 23 Decemb
 | test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 193 mV and 226 mV at slow | met |
 | test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | met |
 
-The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md` the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
+The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
 
 ## 4. Use
 

@@ -6,7 +6,7 @@ The ripple rows take the largest minus the smallest gain from fc/100 to fc/1.167
 
 Three things move the Q of the biquad and the pole of the first-order section against each other.
 
-1. **The passives' corners.** The biquad capacitors sit on rsil lead resistors, whose zero offsets the cells' excess phase. The lead is R times C, so it follows rsil (6.02, 7.0 and 7.98 Ohm per square at bcs, typ and wcs) and the MIM (0.9, 1.0 and 1.1 times 1.5 fF/um^2). The product spans 0.77 to 1.25 of its typical value. Each node also carries the cells' own capacitance, which does not follow the MIM. At v1 that capacitance is about a quarter of the node, at v2 about two thirds and at v3 about a fifth. So the MIM corner also moves the real pole against the complex pair, and Ca against Cb. The fast corner has bcs passives and the slow corner wcs, so fast gets less lead (Q high) and slow more (Q low).
+1. **The passives' corners.** The biquad capacitors sit on rsil lead resistors, whose zero offsets the cells' excess phase. The lead is R times C, so it follows rsil (6.02, 7.0 and 7.98 Ohm per square at bcs, typ and wcs) and the MIM (0.9, 1.0 and 1.1 times 1.5 fF/um^2). The product spans 0.77 to 1.25 of its typical value. Each node also carries the cells' own capacitance, which does not follow the MIM. Estimated by hand from the cells' output capacitance (about 0.34 pF per side, doc/stack.md, section 6), the capacitor sizes and the wire loads, that capacitance is about a quarter of the node at v1, about two thirds at v2 and about a fifth at v3. So the MIM corner also moves the real pole against the complex pair, and Ca against Cb. The fast corner has bcs passives and the slow corner wcs, so fast gets less lead (Q high) and slow more (Q low).
 2. **The tuning point.** The cell's phase lag grows with VTUNE as well as with frequency, because the tuning transistor shunts node A less when VTUNE is high. At tt, 27 C and 30 MHz, the lag is 1.6 degrees at the 15 MHz setting's VTUNE and 2.26 degrees at the 30 MHz setting's. The lead grows only with frequency. The cells' output conductance is a loss, which weighs more where G is smaller, at the 15 MHz setting. The 30 MHz setting therefore runs at a higher Q than the 15 MHz setting at every corner.
 3. **Temperature.** The lag at the 30 MHz setting is 1.9 degrees at -40 C, 2.26 degrees at 27 C and 2.9 degrees to 3.1 degrees at 125 C. It hardly moves with the device corner (2.85 degrees at fast and 3.07 degrees at slow, both at 125 C). The rsil lead (3100 ppm/K) tracks this.
 
