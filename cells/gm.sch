@@ -56,7 +56,10 @@ C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
 T {20.3 kOhm: 0.66 V at ss and -40 C, 0.81 V at ff and 125 C with res bcs, both at 3.0 V.
 M1 keeps its window where the low resistor corner cuts the shift} 740 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=32u l=32u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 590 300 0 0 {name=CLSP2 w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 590 270 0 0 {name=lP90 lab=gp}
+C {devices/lab_pin.sym} 590 330 0 0 {name=lP91 lab=d1p}
 C {devices/lab_pin.sym} 650 270 0 0 {name=l17 lab=gp}
 C {devices/lab_pin.sym} 650 330 0 0 {name=l18 lab=d1p}
 C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=RLP w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
@@ -112,10 +115,13 @@ C {devices/lab_pin.sym} 1620 480 0 0 {name=l48 lab=d1n}
 C {sg13g2_pr/rppd.sym} 1900 300 0 0 {name=RLSN w=1u l=78u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1900 270 0 0 {name=l49 lab=gn}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l50 lab=d1n}
-C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=32u l=32u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1850 300 0 0 {name=CLSN w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1790 300 0 0 {name=CLSN2 w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1790 270 0 0 {name=lN90 lab=gn}
+C {devices/lab_pin.sym} 1790 330 0 0 {name=lN91 lab=d1n}
 C {devices/lab_pin.sym} 1850 270 0 0 {name=l51 lab=gn}
 C {devices/lab_pin.sym} 1850 330 0 0 {name=l52 lab=d1n}
-T {bypass: the shift is DC only; 1.5 pF so that M2 sees d1 through it at high frequency} 1940 340 0 0 0.2 0.2 {}
+T {bypass: the shift is DC only; 1.5 pF, two MIM plates as the largest is 30 um, so that M2 sees d1 through it at high frequency} 1940 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RLN w=1u l=22.8u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l54 lab=sln}
@@ -262,33 +268,8 @@ C {sg13g2_pr/rppd.sym} 1220 2500 0 0 {name=RDS w=1u l=9.2u model=rppd spiceprefi
 C {devices/lab_pin.sym} 1220 2470 0 0 {name=l220 lab=sds}
 C {devices/lab_pin.sym} 1220 2530 0 0 {name=l221 lab=VSS}
 
-T {-------- estimated well and wire loads --------} 2000 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CXP model=cparasitic C=80f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 970 0 0 {name=l129 lab=xp}
-C {devices/lab_pin.sym} 2100 1030 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 1000 0 0 {name=CXN model=cparasitic C=80f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 970 0 0 {name=l131 lab=xn}
-C {devices/lab_pin.sym} 2200 1030 0 0 {name=l132 lab=VSS}
-T {M1 well, about 16 x 10 um, and junctions} 2260 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1150 0 0 {name=CAP model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1120 0 0 {name=l133 lab=ap}
-C {devices/lab_pin.sym} 2100 1180 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 1150 0 0 {name=CAN model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1120 0 0 {name=l135 lab=an}
-C {devices/lab_pin.sym} 2200 1180 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 1300 0 0 {name=COP model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1270 0 0 {name=l137 lab=OUTP}
-C {devices/lab_pin.sym} 2100 1330 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 1300 0 0 {name=CON model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1270 0 0 {name=l139 lab=OUTN}
-C {devices/lab_pin.sym} 2200 1330 0 0 {name=l140 lab=VSS}
-T {outputs include the clamp wells} 2260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1450 0 0 {name=CKP model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1420 0 0 {name=l222 lab=kp}
-C {devices/lab_pin.sym} 2100 1480 0 0 {name=l223 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 1450 0 0 {name=CKN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 1420 0 0 {name=l224 lab=kn}
-C {devices/lab_pin.sym} 2200 1480 0 0 {name=l225 lab=VSS}
+T {-------- parasitics --------} 2000 900 0 0 0.3 0.3 {}
+T {wire loads and the n-well junctions come from the layout (layout/gm.tcl, tools/wells.tcl)} 2000 960 0 0 0.2 0.2 {}
 
 T {-------- latch release --------} 2600 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MLCP l=0.4u w=27u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -167,3 +167,97 @@ proc bench::settings {targets} {
     }
     return $found
 }
+
+# ----------------------------------------------------------------------------
+# Plain decks that probe gm's devices
+# ----------------------------------------------------------------------------
+# The extraction renames gm's devices, so a deck's probes of them are found
+# again by their nets (netlist::probes): each device by its gate and drain.
+
+source [file join $bench::root tcl netlist.tcl]
+
+namespace eval bench {
+    variable gmDevices {
+        m1p   {INP d1p}   m1n   {INN d1n}   m2p   {gp xp}     m2n   {gn xn}
+        mtp   {vtp ap}    mtn   {vtp an}    mbp   {vbb d1p}   mbn   {vbb d1n}
+        msp   {vbo snp}   msn   {vbo snn}   mfp   {cmc snp}   mfn   {cmc snn}
+        mncp  {vcn OUTP}  mncn  {vcn OUTN}  mcap  {vcl kp}    mcan  {vcl kn}
+        mc2p  {vcq OUTN}  mc2n  {vcq OUTP}  mlcp  {gp VSS}    mlcn  {gn VSS}
+    }
+}
+
+# Runs the deck PATH once, with its probes of the gm instances INSTANCES
+# rewritten for the netlist in use, and prints its "name = number" lines as
+# figures
+proc bench::probed_deck {path instances} {
+    variable root
+    variable gmDevices
+    set handle [open [told NETLIST]]
+    set cells [read $handle]
+    close $handle
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set title [lindex $lines 0]
+    set body [join [lrange $lines 1 end] \n]
+    regsub -all -line {^\.include\s+harness\.spice\s*$} $body \
+        ".include [file join $root benches harness.spice]" body
+    set body [netlist::probes $body $cells gm $instances $gmDevices]
+    set stem [file rootname [file tail $path]]
+    set log [spice::run [told DIR] $stem \
+        [join [list $title ".include [told HEADER]" ".include [told NETLIST]" $body] \n]]
+    set values [spice::values $log]
+    if {[dict size $values] == 0} {
+        return -code error "$stem printed no figure"
+    }
+    dict for {name value} $values {
+        puts "$name = $value"
+    }
+    flush stdout
+}
+
+# ----------------------------------------------------------------------------
+# Loop margins
+# ----------------------------------------------------------------------------
+# PROBES lists Tian's probes as {name loop source node unstable}: the probe's
+# zero-volt source, the node that it returns to, and the right-half-plane
+# poles of the opened loop. A probe is driven by the parameters pv_NAME and
+# pi_NAME. SOURCES holds the deck's supplies and inputs.
+
+# Phase margin of one probe's loop from its voltage and current injections,
+# as measure::phase_margin returns it
+proc bench::loop_margin {stem probes probe sources harness} {
+    foreach kind {v i} {
+        set params {}
+        foreach {name loop source node unstable} $probes {
+            lappend params "pv_$name=[expr {$name eq $probe && $kind eq "v"}]"
+            lappend params "pi_$name=[expr {$name eq $probe && $kind eq "i"}]"
+            if {$name eq $probe} {
+                set wanted [list $source $node $unstable]
+            }
+        }
+        lassign $wanted source node unstable
+        set body [string map [list @PARAMS@ [join $params] @NODE@ $node @SOURCE@ $source] {
+.param @PARAMS@
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 10k 10g
+let ret = v(@NODE@)
+let cur = i(@SOURCE@)
+let ret_re = real(ret)
+let ret_im = imag(ret)
+let cur_re = real(cur)
+let cur_im = imag(cur)
+wrdata @RUN@.txt ret_re ret_im cur_re cur_im
+.endc
+}]
+        lassign [simulate $stem "loop $probe, $kind injection" $sources$body $harness] name
+        set run($kind) [table $name]
+    }
+    lassign [measure::tian_loop_gain \
+        [dict get $run(v) ret_re] [dict get $run(v) ret_im] \
+        [dict get $run(i) cur_re] [dict get $run(i) cur_im]] loop_re loop_im
+    return [measure::phase_margin [lindex [dict values $run(v)] 0] $loop_re $loop_im $unstable]
+}

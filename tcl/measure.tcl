@@ -534,7 +534,12 @@ proc measure::tian_loop_gain {voltageRe voltageIm currentRe currentIm} {
 # smallest margin is returned with its frequency. The sweep must be fine
 # enough that arg T moves by less than 180 degrees from point to point, or
 # the unwrapping goes wrong.
-proc measure::phase_margin {freqs loopRe loopIm} {
+#
+# UNSTABLE is the number of right-half-plane poles of the opened loop. Each
+# needs one counter-clockwise turn of T round -1, which lifts arg T by 360
+# degrees, so the margin is counted from -180 + 360 UNSTABLE. A margin of
+# more than 180 degrees means that the count is wrong, and fails.
+proc measure::phase_margin {freqs loopRe loopIm {unstable 0}} {
     variable pi
     check_pair measure::phase_margin $freqs $loopRe
     if {[llength $loopIm] != [llength $freqs]} {
@@ -576,9 +581,16 @@ proc measure::phase_margin {freqs loopRe loopIm} {
     if {[llength $found] == 0} {
         error "measure::phase_margin: |T| never crosses 1"
     }
+    if {![string is integer -strict $unstable] || $unstable < 0} {
+        error "measure::phase_margin: the count of unstable poles is \"$unstable\""
+    }
     set margin ""
     foreach x $found {
-        set candidate [expr {180.0 + [linear $logs $phases $x]}]
+        set candidate [expr {180.0 + [linear $logs $phases $x] - 360.0 * $unstable}]
+        if {$candidate > 180.0} {
+            error "measure::phase_margin: arg T is [format %.1f [expr {$candidate - 180.0}]]\
+                deg at a crossover, so the loop has more right-half-plane poles than $unstable"
+        }
         if {$margin eq "" || $candidate < $margin} {
             set margin $candidate
             set crossover [expr {10.0 ** $x}]

@@ -775,6 +775,49 @@ test phase_margin-1.5 {smallest margin at the last crossing} -body {
     list [format %.6f [dict get $result margin]] [format %.6g [dict get $result frequency]]
 } -result {10.000000 1e+07}
 
+# A loop opened round one right-half-plane pole: |T| falls from 40 dB to
+# -40 dB while arg T climbs to +260 degrees at the 1 MHz crossover, so T
+# has turned once round -1, counter-clockwise, and passes it 80 degrees
+# clear. Magnitude and phase are linear in log f between the points.
+proc climbingLoop {} {
+    set freqs {}
+    set loopRe {}
+    set loopIm {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set x [expr {3.0 + $k / 100.0}]
+        lappend freqs [expr {10.0 ** $x}]
+        set gain [measure::interp {3 6 9} {40 0 -40} $x]
+        set phase [measure::interp {3 6 9} {0 260 180} $x]
+        set size [expr {10.0 ** ($gain / 20.0)}]
+        lappend loopRe [expr {$size * cos($phase * acos(-1.0) / 180.0)}]
+        lappend loopIm [expr {$size * sin($phase * acos(-1.0) / 180.0)}]
+    }
+    list $freqs $loopRe $loopIm
+}
+
+test phase_margin-1.6 {one right-half-plane pole counts from +180 degrees} -body {
+    lassign [climbingLoop] freqs loopRe loopIm
+    set result [measure::phase_margin $freqs $loopRe $loopIm 1]
+    list [format %.3f [dict get $result margin]] [format %.4g [dict get $result frequency]]
+} -result {80.000 1e+06}
+
+test phase_margin-1.7 {a right-half-plane pole left uncounted fails} -body {
+    lassign [climbingLoop] freqs loopRe loopIm
+    measure::phase_margin $freqs $loopRe $loopIm
+} -returnCodes error -match glob -result {*more right-half-plane poles than 0*}
+
+test phase_margin-1.9 {a pole counted that the loop does not have gives a negative margin} -body {
+    lassign [twoPole 1000.0 1e3 1e6 $loopFreqs] loopRe loopIm
+    lassign [twoPoleMargin 1000.0 1e3 1e6] margin
+    set result [measure::phase_margin $loopFreqs $loopRe $loopIm 1]
+    expr {abs([dict get $result margin] - ($margin - 360.0)) < 0.02}
+} -result 1
+
+test phase_margin-1.8 {a count that is not a whole number fails} -body {
+    lassign [twoPole 1000.0 1e3 1e6 $loopFreqs] loopRe loopIm
+    measure::phase_margin $loopFreqs $loopRe $loopIm one
+} -returnCodes error -match glob -result {*count of unstable poles*}
+
 test phase_margin-2.1 {|T| below 1 at the lowest frequency fails} -body {
     lassign [twoPole 0.5 1e3 1e6 $loopFreqs] loopRe loopIm
     measure::phase_margin $loopFreqs $loopRe $loopIm

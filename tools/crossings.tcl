@@ -59,7 +59,7 @@ puts $handle ""
 puts $handle "This record is written by tools/crossings.tcl (make crossings), which runs the benches\
     [join $benches {, }] of $config at the corners below with `signoff sim`, outside CI.\
     It was made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from commit\
-    [exec git rev-parse --short HEAD], and every figure comes from the schematic."
+    [exec git rev-parse --short HEAD], and every figure comes from the extracted gm and the schematics of the other cells."
 puts $handle ""
 puts $handle "The crossings are listed below."
 puts $handle ""

@@ -55,7 +55,7 @@ puts $handle ""
 puts $handle "This record is written by tools/kspread.tcl (make kspread), which runs the testmode bench of\
     $config at tt with $samples fixed-seed mismatch samples through `signoff sim`, outside CI. It was\
     made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from commit\
-    [exec git rev-parse --short HEAD], and every figure comes from the schematic. A sample that\
+    [exec git rev-parse --short HEAD], and every figure comes from the extracted gm and the schematics of the other cells. A sample that\
     printed no figure is listed as such and left out of the statistics.[expr {$reuse eq "" ? "" :
     " The sample folders are those of the previous run of this tool, read again with --reuse."}]"
 puts $handle ""

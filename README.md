@@ -21,12 +21,14 @@ The cells are listed below.
 
 | Cell | Source | Function |
 |---|---|---|
-| gm | cells/gm.sch | Unit transconductor with CMFB, tuning transistor and common-mode latch release (9 instances) |
+| gm | cells/gm.sch, drawn by layout/gm.tcl | Unit transconductor with CMFB, tuning transistor and common-mode latch release (9 instances), simulated as its extraction |
 | gmbuf | cells/gmbuf.sch | Output buffer, R = 340 Ohm per side, tuning off |
 | bias | cells/bias.sch | Bias from IREF, cascode gates, level-shift current, VCMREF replica, VCM pin buffer |
 | testsw | cells/testsw.sch | TEST inverter, transmission gates swapping G4's inputs, v2 clamp |
 | slicer | cells/slicer.sch | Differential pair, gain stage and gate, SLICE held low while TEST is low |
 | rangmc | spice/rangmc.spice | The filter: cells, cap_cmim node capacitors and wire loads |
+
+gm is drawn in Magic and is 194.0 um by 220.8 um (42,835 um2), with its resistor core and input followers in common centroid (`doc/layout.md`). Every gm instance in every bench is its extraction, with the n-well junctions added (`build/pex/gm.spice`, made by `make layout`). The other cells are simulated as schematics, with their estimated wire loads.
 
 ## 2. Pins
 
@@ -82,11 +84,13 @@ The main job runs every bench once at the typical corner, all side by side with 
 
     make typical
 
-The test command, which `.ci/run` calls, netlists the cells, runs the measurement procedures' tests and the whole sign-off, and prints the open items:
+The test command, which `.ci/run` calls, netlists the cells, builds and extracts the drawn gm, runs the measurement procedures' tests and both sign-off configurations, and prints the open items:
 
     make check
 
-`signoff` is the project's sign-off tool and must be installed (`signoff help`). It runs the benches at the corners of `signoff/rangmc.limits.toml` and holds each figure to the specification's limits. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The project also needs ngspice, xschem, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be installed (`signoff help`). `signoff run signoff/gm.toml` judges the drawn gm (DRC, LVS, its extraction and the row gm_loops). `signoff run signoff/rangmc.toml` runs the filter's benches at the corners of `signoff/rangmc.limits.toml` and holds each figure to the specification's limits. Only the last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The project also needs ngspice, xschem, Magic, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+`make layout` builds `build/gds/gm.gds` from the Magic scripts in `layout/`, extracts it with `signoff extract layout/extract.toml gm`, and writes the simulated netlist `build/pex/gm.spice` with `tools/pex.tcl`. `make plot` remakes the layout picture `doc/gm_layout.png` with KLayout's Python module (`$PYTHON_EXE`); it is outside CI.
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
@@ -124,5 +128,6 @@ The times are wall times of each run, taken from its run folder in the first who
 | tcl | Measurement procedures, the ngspice runner and the benches' common code |
 | tests | tcltest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | signoff | Sign-off configuration, the locked limits and the list of open items |
-| doc | Design review table and design failures |
-| tools | The typical-corner table and the K15/K30 generator |
+| doc | Design review table, design failures, the layout and the analyses of the stack, start-up, noise and ripple |
+| layout | Magic scripts of the drawn gm, one a block, and the extraction's configuration |
+| tools | The typical-corner table, the K15/K30 generator, the records' runners, the extracted netlist's builder and the layout picture |

@@ -54,3 +54,12 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 2. **Silent missing vector.** `print v(missing)` only warns in ngspice 45, so a figure can vanish. That warning is an error in the ngspice runner.
 3. **Wrong kit picked up.** With the kit's start-up file and PDK left at another kit, ngspice cannot load the device libraries. PDK is set to ihp-sg13g2, and such a run fails.
 4. **K spread read the wrong log.** tools/kspread.tcl looked for run.log in each sample folder, but a command bench writes its figures to command.log, so the first make kspread ran the ten samples and then stopped. The tool now reads command.log, and `--reuse` reads the sample folders of that run again without running them.
+
+## 5. Drawn gm
+
+1. **MIM too large for the generator.** The kit's cap_cmim generator draws at most 30 um a side, and each level-shift bypass was one 32 um plate. It is now two 22.6 um plates in parallel, in the schematic as well (1021.5 um2 of plate against 1024 um2).
+2. **Resistors missing in LVS.** Magic 8.3.629 writes no EXTBlock over rppd and rhigh and no nSD over rhigh, so netgen found none of the resistors in the layout. The blocks give EXTBlock as a mask hint and nSD as a small read-only GDS cell (doc/layout.md, section 5).
+3. **Probes of devices lost.** The extraction renames the devices and splits each into its fingers, half of them turned round, so the window and startup decks' probes (`@n.xgm.xm1p...`) and the stab bench's loop openings, which named devices, found nothing. Every bench now finds gm's devices by their gate and drain nets (tcl/netlist.tcl). window and startup are command benches that rewrite their decks' probes, summing the currents of the fingers with the turned ones negated.
+4. **Extraction ten times slower.** Magic's netlist of gm holds 915 devices, some 200 joints between resistor segments and 207 pieces of metal that touch no device. With it one operating point of the gmloops bench took 303 s (after the fingers were joined), and ngspice needed gmin stepping because of the floating pieces. tools/pex.tcl now joins the fingers, merges the resistor chains and removes the floating pieces by the star-mesh transform (doc/layout.md, section 4), and the same operating point takes about a second. A shunt of 1e12 Ohm on every node (ngspice's rshunt) had been tried first, and it made the supply ramp stop with "timestep too small" at tt and -40 C, so it was dropped.
+5. **CMFB margins of 425 to 443 degrees.** The stab bench printed margins of 425 to 443 degrees for the CMFB loops of nodes v1, v2 and v3, and pm_cmfb took its figure from the buffer's loop alone (80.4 degrees). The gm cell's common mode, with its CMFB opened, has a right-half-plane pole: a kicked transient of the opened loop runs to a rail, and the phase of the loop gain climbs from 0 to about +260 degrees at crossover, while the closed loop recovers from a kick in 40 ns with 3 percent undershoot. measure::phase_margin counted the margin from -180 degrees, which gave 180 + 260 degrees. It now takes the number of right-half-plane poles of the opened loop and counts from -180 + 360 degrees for each, and a margin above 180 degrees fails. The gm loops count one. On the schematic at tt the CMFB margins of v1, v2 and v3 became 77.0, 65.6 and 83.4 degrees.
+6. **gmloops' CMFB loop shared with G2.** With G2 wired as a resistor on the same node, as in the filter, the cell's CMFB loop alone had a loop gain below 1 at every frequency, because G2's CMFB also holds the node. G2 is a 4.8 kOhm rppd in the gmloops bench, 1/G at VTUNE = VDD.

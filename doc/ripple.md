@@ -30,3 +30,15 @@ Attempt 1 trades one end against the other. The series lead of attempt 2 made th
 ## 3. Conclusion
 
 No setting of the capacitors and the lead met both ripple rows at both ends. The schematic keeps the starting point. The spread comes from the passives' corners through the lead and the cells' own capacitance, and from the difference between the two tuning points. A resistor with a different corner has the same sign, because every kit resistor and the MIM are low together at the fast corner. Closing the row would need a lead that follows G rather than R times C, or a Q-tuning loop beside the frequency tuning. Both are changes of architecture. ripple_30 stays listed in `signoff/pending` with the figure of the last whole run.
+
+## 4. On the extracted gm
+
+With every gm instance the extraction (doc/layout.md), node A carries about 108 fF against the 20 fF estimated before, so the cells lag more and the biquad's Q rose at every corner. The whole run of 23 December 2026 on the extraction gives the figures in the README. The lead was tried again on the extraction with the ac bench itself (`signoff sim signoff/rangmc.toml ac`), one corner at a time, on the present cells and the starting capacitors. The figures are the largest of -40 C, 27 C and 125 C.
+
+| No. | Lead | fast, ripple_30 | fast, ripple_15 | slow, ripple_15 | slow, ripple_30 |
+|---|---|---|---|---|---|
+| 4a | rsil 55 um | 1.30 dB | 0.73 dB | not run | not run |
+| 4b | rsil 65 um | 1.07 dB | 0.72 dB | 0.99 dB | 0.77 dB |
+| 4c | rsil 80 um | 0.82 dB | 0.72 dB | not run | not run |
+
+By interpolation the fast corner needs about 75 um of lead for ripple_30, while the slow corner is already at its limit for ripple_15 with 65 um (0.69 dB with 45 um in the whole run on the extraction, so about 0.015 dB more per um of lead). The trade between the two ends is the one of section 2, so the lead stays at 45 um and ripple_30 stays listed with its figure on the extraction.
