@@ -35,6 +35,18 @@ proc netlist::rename {block from to extra} {
     return $block
 }
 
+# True if the words of a netlist line are a MOS on gate GATE whose drain or
+# source is NET
+proc netlist::on {words gate net} {
+    if {![regexp -nocase {^x} [lindex $words 0]] || [llength $words] < 6
+            || ![regexp -nocase {^sg13_(hv|lv)_(n|p)mos$} [lindex $words 5]]} {
+        return 0
+    }
+    lassign $words - drain old source
+    return [expr {[string equal -nocase $old $gate]
+        && ([string equal -nocase $drain $net] || [string equal -nocase $source $net])}]
+}
+
 # Moves onto NET the gate of every MOS whose gate is GATE and whose drain or
 # source is CHANNEL. Returns the block; finding no such device is an error.
 proc netlist::regate {block gate channel net} {
@@ -43,16 +55,10 @@ proc netlist::regate {block gate channel net} {
     set index 0
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^x} [lindex $words 0]] && [llength $words] >= 6
-                && [regexp -nocase {^sg13_(hv|lv)_(n|p)mos$} [lindex $words 5]]} {
-            lassign $words name drain old source
-            if {[string equal -nocase $old $gate]
-                    && ([string equal -nocase $drain $channel]
-                        || [string equal -nocase $source $channel])} {
-                lset words 2 $net
-                lset lines $index [join $words " "]
-                incr found
-            }
+        if {[on $words $gate $channel]} {
+            lset words 2 $net
+            lset lines $index [join $words " "]
+            incr found
         }
         incr index
     }
@@ -77,28 +83,19 @@ proc netlist::probe {name forward return} {
 # The extraction renames the devices and splits them into fingers, half of
 # them with drain and source swapped. Each probe of a device listed in TABLE
 # (name {gate drain}), under one of the INSTANCES of CELL, is therefore
-# rewritten to the fingers that carry those nets: a save line saves every
-# finger, [ids] becomes the sum over the fingers with the swapped ones
-# negated, and any other value is read from the first finger that is not
-# swapped.
+# rewritten to the devices that carry those nets: a save line saves each of
+# them, [ids] becomes their sum, and any other value is read from the first.
+# The kit's PSP model reports vds, vdss and ids alike for a swapped device,
+# as it takes the conducting orientation itself.
 
-# The MOS in subcircuit CELL with gate GATE and drain or source DRAIN, each
-# as {name swapped}, the name in lower case
+# The MOS in subcircuit CELL with gate GATE and drain or source DRAIN, in
+# lower case
 proc netlist::devices {text cell gate drain} {
     set found {}
     foreach line [split [subcircuit $text $cell] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {^x} [lindex $words 0]] && [llength $words] >= 6
-                && [regexp -nocase {^sg13_(hv|lv)_(n|p)mos$} [lindex $words 5]]} {
-            lassign $words name first old second
-            if {![string equal -nocase $old $gate]} {
-                continue
-            }
-            if {[string equal -nocase $first $drain]} {
-                lappend found [list [string tolower $name] 0]
-            } elseif {[string equal -nocase $second $drain]} {
-                lappend found [list [string tolower $name] 1]
-            }
+        if {[on $words $gate $drain]} {
+            lappend found [string tolower [lindex $words 0]]
         }
     }
     return $found
@@ -111,9 +108,6 @@ proc netlist::probes {deck text cell instances table} {
         if {[llength $list] == 0} {
             return -code error "no MOS of $cell has its gate on [lindex $nets 0]\
                 and its drain on [lindex $nets 1] ($name)"
-        }
-        if {[lsearch -exact -index 1 $list 0] < 0} {
-            return -code error "every finger of $name in $cell has drain and source swapped"
         }
         dict set fingers [string tolower $name] $list
     }
@@ -133,22 +127,14 @@ proc netlist::probes {deck text cell instances table} {
                 append result $whole
                 continue
             }
-            set list [dict get $fingers $key]
-            set probe {@n.%s.%s.n%s[%s]}
+            set probes [lmap finger [dict get $fingers $key] \
+                {format {@n.%s.%s.n%s[%s]} $path $finger $model $value}]
             if {$save} {
-                append result [join [lmap finger $list \
-                    {format $probe $path [lindex $finger 0] $model $value}] " "]
+                append result [join $probes " "]
             } elseif {[string equal -nocase $value ids]} {
-                set sum ""
-                foreach finger $list {
-                    lassign $finger name swapped
-                    append sum [expr {$swapped ? " - " : ($sum eq "" ? "" : " + ")}] \
-                        [format $probe $path $name $model $value]
-                }
-                append result "($sum)"
+                append result "([join $probes { + }])"
             } else {
-                set name [lindex [lsearch -exact -index 1 -inline $list 0] 0]
-                append result [format $probe $path $name $model $value]
+                append result [lindex $probes 0]
             }
         }
         append result [string range $line $start end]

@@ -48,21 +48,21 @@ test probes-1.1 {a save line saves every finger} -body {
     netlist::probes {save @n.xa.xm1p.nsg13_hv_pmos[vds]} $fingers cell xa {m1p {INP d1p}}
 } -result {save @n.xa.x0.nsg13_hv_pmos[vds] @n.xa.x1.nsg13_hv_pmos[vds] @n.xa.x2.nsg13_hv_pmos[vds]}
 
-test probes-1.2 {a current is summed with the turned finger negated} -body {
+test probes-1.2 {a current is summed over the fingers, turned ones too} -body {
     netlist::probes {let i = @n.xa.xm1p.nsg13_hv_pmos[ids]} $fingers cell xa {m1p {INP d1p}}
-} -result {let i = (@n.xa.x0.nsg13_hv_pmos[ids] - @n.xa.x1.nsg13_hv_pmos[ids] + @n.xa.x2.nsg13_hv_pmos[ids])}
+} -result {let i = (@n.xa.x0.nsg13_hv_pmos[ids] + @n.xa.x1.nsg13_hv_pmos[ids] + @n.xa.x2.nsg13_hv_pmos[ids])}
 
-test probes-1.3 {another value comes from a finger the right way round} -body {
-    netlist::probes {let v = @n.xa.xm1p.nsg13_hv_pmos[vds]} $fingers cell xa {m1p {xp d1p}}
+test probes-1.3 {a device that no finger matches fails} -body {
+    netlist::probes {let v = @n.xa.xm1p.nsg13_hv_pmos[vds]} $fingers cell xa {m1p {gp d1p}}
 } -returnCodes error -match glob -result {*no MOS*}
 
 test probes-1.4 {probes of other instances are left alone} -body {
     netlist::probes {let v = @n.xb.xm1p.nsg13_hv_pmos[vds]} $fingers cell xa {m1p {INP d1p}}
 } -result {let v = @n.xb.xm1p.nsg13_hv_pmos[vds]}
 
-test probes-1.5 {the drain named picks the orientation} -body {
+test probes-1.5 {another value is read from the first finger} -body {
     netlist::probes {let v = @n.xa.xm1p.nsg13_hv_pmos[vds]} $fingers cell xa {m1p {INP xp}}
-} -result {let v = @n.xa.x1.nsg13_hv_pmos[vds]}
+} -result {let v = @n.xa.x0.nsg13_hv_pmos[vds]}
 
 # ============================================================================
 # Fingers

@@ -47,34 +47,35 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the schematic, in the whole sign-off run of 23 December 2026 (`signoff run signoff/rangmc.toml` on the commit that added the present `signoff/pending`, `build/signoff/rangmc/report.json`). Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. Every row not met is in `signoff/pending`.
+The figures below are from the whole sign-off run of 23 December 2026 (`signoff run signoff/rangmc.toml`, `build/signoff/rangmc/report.json`) with every gm instance its extraction. The window and startup rows come from `signoff sim` runs of those two benches at tt, slow and fast on the same netlists, because the whole run stopped them on a fault of the device probes that was mended afterwards (doc/failures.md, section 5), and gm_loops from `signoff run signoff/gm.toml`. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
 
-| Row | Figure | Limit | Worst (range) | Status |
-|---|---|---|---|---|
-| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.93 dB at fast (-0.93 dB to -0.59 dB), -0.73 dB at tt | met |
-| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 5.0 MHz at fast, 27 C, 3.0 V (4.2 MHz to 5.0 MHz) | met |
-| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 35.5 MHz at slow, 125 C, 3.0 V (35.5 MHz to 54.1 MHz) | met |
-| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.95 dB at slow, 125 C (0.66 dB to 0.95 dB) | met |
-| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.18 dB at fast, 125 C (0.59 dB to 1.18 dB; 1.03 dB at fast, 27 C) | missed at fast |
-| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 52.8 dB at slow, -40 C | met |
-| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -50.5 dBc at fast (-66.2 dBc to -50.5 dBc), -56.5 dBc at tt | met (stretch missed) |
-| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.3 dBc at slow (-69.8 dBc to -64.3 dBc), -64.8 dBc at tt | met |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 681 uV at fast, 125 C (486 uV to 681 uV) | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.66 % at slow and -2.75 % at fast | met |
-| test_k15_typical, test_k30_typical | K15 = 0.87088, K30 = 0.81516 at tt | 0.5 % | 0.0004 % | met |
-| power | Power, TEST low, tt | at most 60 mW | 56.7 mW | met |
-| pm_follower | Least follower-loop phase margin | at least 55 degrees | 74.8 degrees at slow, -40 C | met |
-| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 80.4 degrees | met |
-| buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | met |
-| model_fc | Model against transistors, cutoff | at most 3 % | no model yet | open |
-| window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.7 mV and 0.6 mV | met |
-| window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 16.0 mV and 43.7 mV | met |
-| passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.70 dB and -0.59 dB | met |
-| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 120 uA at slow, -40 C (120 uA to 192 uA) | met |
-| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.6e-6 uA at slow, 125 C | met |
-| vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | met |
-| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 193 mV and 226 mV at slow | met |
-| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | met |
+| Row | Figure | Limit | Worst (range) | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.92 dB at fast (-0.92 dB to -0.58 dB), -0.72 dB at tt | extracted | met |
+| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 5.0 MHz at fast, 27 C, 3.0 V (4.2 MHz to 5.0 MHz) | extracted | met |
+| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 36.1 MHz at slow, 125 C, 3.0 V (36.1 MHz to 53.5 MHz) | extracted | met |
+| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.73 dB at fast, 125 C (0.60 dB to 0.73 dB) | extracted | met |
+| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.56 dB at fast, 125 C (0.78 dB to 1.56 dB; 1.06 dB at tt, 27 C) | extracted | missed at tt and fast |
+| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 54.7 dB at slow, -40 C (54.7 dB to 57.4 dB) | extracted | met |
+| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -49.7 dBc at fast (-63.8 dBc to -49.7 dBc), -55.4 dBc at tt | extracted | missed at fast |
+| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.0 dBc at slow (-69.4 dBc to -64.0 dBc), -65.7 dBc at tt | extracted | met |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 684 uV at fast, 125 C (495 uV to 684 uV) | extracted | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.04 % and -1.75 % at fast, 0.94 % for K30 at slow (from the whole run's K against the remade typical values) | extracted | met |
+| test_k15_typical, test_k30_typical | K15 = 0.8519, K30 = 0.7927 at tt (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | remade from the typical run | extracted | met |
+| power | Power, TEST low, tt | at most 60 mW | 56.8 mW | extracted | met |
+| pm_follower | Least follower-loop phase margin | at least 55 degrees | 77.9 degrees at tt, -40 C (77.9 to 81.5 degrees) | extracted | met |
+| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 61.7 degrees at slow, -40 C (61.7 to 69.5 degrees) | extracted | met |
+| gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 76.4 degrees at tt, -40 C (76.4 to 79.2 degrees) | extracted | met, not signed off (tool row in `signoff/pending`) |
+| buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | schematic | met |
+| model_fc | Model against transistors, cutoff | at most 3 % | no model yet | none | open |
+| window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.6 mV (extracted) and 0.6 mV (schematic), both at fast | extracted, schematic | met |
+| window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 15.9 mV (extracted) and 43.7 mV (schematic) | extracted, schematic | met |
+| passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.70 dB and -0.59 dB | extracted | met |
+| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 110 uA at slow, -40 C (110 uA to 192 uA) | extracted | met |
+| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.7e-6 uA at slow, 125 C | extracted | met |
+| vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | schematic | met |
+| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 199 mV and 235 mV at slow | extracted | met |
+| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 12 and 24 | extracted | met |
 
 The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
 
@@ -94,7 +95,7 @@ The test command, which `.ci/run` calls, netlists the cells, builds and extracts
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
-`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI. Both were run on 23 December 2026 on the present cells. Over the 10 samples the mean K15 is 0.87310 with a sigma of 1.27 percent, and the mean K30 is 0.81838 with a sigma of 0.92 percent (`doc/records/kspread.md`). `make crossings` found the windows short at ss devices with low R and C at 3.0 V (`signoff/pending`). The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value.
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI. Both were run on 23 December 2026 on the schematics, before gm was drawn, and have not been run again on the extraction. Over the 10 samples the mean K15 is 0.87310 with a sigma of 1.27 percent, and the mean K30 is 0.81838 with a sigma of 0.92 percent (`doc/records/kspread.md`). `make crossings` found the windows short at ss devices with low R and C at 3.0 V (`signoff/pending`). The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value.
 
 ## 5. Benches
 
@@ -102,21 +103,22 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 39 s | 112 s |
-| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 102 s | 607 s |
-| ac | Tcl, searches for both settings, AC | 9 | 94 s | 682 s |
-| im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 174 s | 353 s |
-| noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 52 s | 366 s |
-| testmode | Tcl, searches, AC, transient with TEST rising, seeded source noise | 3 | 505 s | 1002 s |
-| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 6 s | 6 s |
-| stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 82 s | 580 s |
-| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 4 s |
-| offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 9 s | 222 s |
-| window | deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | not timed | not timed |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM |
-| startup | deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | not timed | not timed |
+| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 137 s | 392 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 65 s | 1005 s |
+| ac | Tcl, searches for both settings, AC | 9 | 424 s | 3083 s |
+| im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 671 s | 1997 s |
+| noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 263 s | 1813 s |
+| testmode | Tcl, searches, AC, transient with TEST rising, seeded source noise | 3 | 1181 s | 3474 s |
+| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 25 s | 25 s |
+| stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 173 s | 1468 s |
+| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 5 s |
+| offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 30 s | 754 s |
+| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 8 s | 95 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 5 s |
+| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 32 s | 156 s |
+| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net | 9 | not timed apart | 83 s for all nine side by side |
 
-The times are wall times of each run, taken from its run folder in the first whole run of the filter at typical, before the corner work. They have not been taken again since, so the rows marked not timed have no figure, and the tune bench, now a command bench, took 10 s a run in one timed run at tt. The whole sign-off run of 23 December 2026 took 830 s for its spec check on 8 cores.
+The times are wall times of each run, taken from its run folder, in the whole run of 23 December 2026 on the extracted gm (window and startup from their own runs). That run shared the 8 cores with other simulations for most of its length (up to 14 ngspice processes at once), so the times are high, and its spec check took 2133 s. The longest run, testmode at 1181 s, sets the floor of the CI time; on the schematic it took 505 s in the first whole run.
 
 ## 6. Files
 

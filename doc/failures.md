@@ -59,7 +59,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 1. **MIM too large for the generator.** The kit's cap_cmim generator draws at most 30 um a side, and each level-shift bypass was one 32 um plate. It is now two 22.6 um plates in parallel, in the schematic as well (1021.5 um2 of plate against 1024 um2).
 2. **Resistors missing in LVS.** Magic 8.3.629 writes no EXTBlock over rppd and rhigh and no nSD over rhigh, so netgen found none of the resistors in the layout. The blocks give EXTBlock as a mask hint and nSD as a small read-only GDS cell (doc/layout.md, section 5).
-3. **Probes of devices lost.** The extraction renames the devices and splits each into its fingers, half of them turned round, so the window and startup decks' probes (`@n.xgm.xm1p...`) and the stab bench's loop openings, which named devices, found nothing. Every bench now finds gm's devices by their gate and drain nets (tcl/netlist.tcl). window and startup are command benches that rewrite their decks' probes, summing the currents of the fingers with the turned ones negated.
+3. **Probes of devices lost.** The extraction renames the devices and splits each into its fingers, half of them turned round, so the window and startup decks' probes (`@n.xgm.xm1p...`) and the stab bench's loop openings, which named devices, found nothing. Every bench now finds gm's devices by their gate and drain nets (tcl/netlist.tcl). window and startup are command benches that rewrite their decks' probes, summing the currents of a device's fingers. The kit's PSP model reports vds, vdss and ids alike for a device with drain and source swapped, as it takes the conducting orientation itself; a first version negated the swapped fingers' currents and refused devices whose fingers were all swapped, which stopped both benches on the joined M1N.
 4. **Extraction ten times slower.** Magic's netlist of gm holds 915 devices, some 200 joints between resistor segments and 207 pieces of metal that touch no device. With it one operating point of the gmloops bench took 303 s (after the fingers were joined), and ngspice needed gmin stepping because of the floating pieces. tools/pex.tcl now joins the fingers, merges the resistor chains and removes the floating pieces by the star-mesh transform (doc/layout.md, section 4), and the same operating point takes about a second. A shunt of 1e12 Ohm on every node (ngspice's rshunt) had been tried first, and it made the supply ramp stop with "timestep too small" at tt and -40 C, so it was dropped.
 5. **CMFB margins of 425 to 443 degrees.** The stab bench printed margins of 425 to 443 degrees for the CMFB loops of nodes v1, v2 and v3, and pm_cmfb took its figure from the buffer's loop alone (80.4 degrees). The gm cell's common mode, with its CMFB opened, has a right-half-plane pole: a kicked transient of the opened loop runs to a rail, and the phase of the loop gain climbs from 0 to about +260 degrees at crossover, while the closed loop recovers from a kick in 40 ns with 3 percent undershoot. measure::phase_margin counted the margin from -180 degrees, which gave 180 + 260 degrees. It now takes the number of right-half-plane poles of the opened loop and counts from -180 + 360 degrees for each, and a margin above 180 degrees fails. The gm loops count one. On the schematic at tt the CMFB margins of v1, v2 and v3 became 77.0, 65.6 and 83.4 degrees.
 6. **gmloops' CMFB loop shared with G2.** With G2 wired as a resistor on the same node, as in the filter, the cell's CMFB loop alone had a loop gain below 1 at every frequency, because G2's CMFB also holds the node. G2 is a 4.8 kOhm rppd in the gmloops bench, 1/G at VTUNE = VDD.
+7. **Rows moved on the extraction.** With every gm instance the extraction (whole run of 23 December 2026), ripple_30 rose from 1.18 dB to 1.56 dB at fast and 125 C and is now missed at tt as well (1.06 dB at 27 C), and im3_15 went from -50.5 dBc to -49.7 dBc at fast. The extracted capacitance is close to the estimate at X but about five times the estimate at node A and four times at the outputs (doc/layout.md, section 4), which raises the biquad's Q. A longer lead was tried on the extraction (doc/ripple.md, section 4) and traded the fast end against the slow end as before, so the capacitors and the lead stay as they were. The IM3 change is not analysed yet. Both rows are listed in `signoff/pending`. The typical test-mode ratios moved by -2.2 percent (K15) and -2.8 percent (K30), and `make ktest` remade them from the extraction. Every other row keeps its state.
