@@ -65,7 +65,7 @@ The figures below are from the whole sign-off run of 23 December 2026 (`signoff 
 | power | Power, TEST low, tt | at most 60 mW | 56.8 mW | extracted | met |
 | pm_follower | Least follower-loop phase margin | at least 55 degrees | 77.9 degrees at tt, -40 C (77.9 to 81.5 degrees) | extracted | met |
 | pm_cmfb | Least CMFB phase margin | at least 55 degrees | 61.7 degrees at slow, -40 C (61.7 to 69.5 degrees) | extracted | met |
-| gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 76.4 degrees at tt, -40 C (76.4 to 79.2 degrees) | extracted | met, not signed off (tool row in `signoff/pending`) |
+| gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 76.5 degrees at tt, -40 C (76.5 to 79.2 degrees) | extracted | met, not signed off (tool row in `signoff/pending`) |
 | buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | schematic | met |
 | model_fc | Model against transistors, cutoff | at most 3 % | no model yet | none | open |
 | window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.6 mV (extracted) and 0.6 mV (schematic), both at fast | extracted, schematic | met |

@@ -27,7 +27,7 @@ Each block has its VDD rail along its top edge and its VSS rail along its bottom
 
 ## 3. Checks
 
-`signoff run signoff/gm.toml` judges the cell. DRC (the kit's KLayout deck) gives no error and LVS (Magic and netgen) matches the schematic `cells/gm.sch`. The run of 23 December 2026 gave gm_loops, the least phase margin of the follower loops and the CMFB loop of one extracted gm loaded as G1 is in the filter, from 76.4 degrees (tt, -40 C) to 79.2 degrees over tt, slow and fast at -40 C, 27 C and 125 C, against at least 55 degrees. signoff does not sign the row off, because the bench also needs the bias cell, which has no layout (`signoff/pending`).
+`signoff run signoff/gm.toml` judges the cell. DRC (the kit's KLayout deck) gives no error and LVS (Magic and netgen) matches the schematic `cells/gm.sch`. The run of 23 December 2026 gave gm_loops, the least phase margin of the follower loops and the CMFB loop of one extracted gm loaded as G1 is in the filter, from 76.5 degrees (tt, -40 C) to 79.2 degrees over tt, slow and fast at -40 C, 27 C and 125 C, against at least 55 degrees. signoff does not sign the row off, because the bench also needs the bias cell, which has no layout (`signoff/pending`).
 
 The planted layout fault `tests/faults/m1_well_tie.patch` ties the followers' wells to their drains instead of their sources, which also shorts X to d1. LVS catches it.
 
