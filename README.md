@@ -47,7 +47,7 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the whole sign-off run of 23 December 2026 (`signoff run signoff/rangmc.toml`, `build/signoff/rangmc/report.json`) with every gm instance its extraction. The window and startup rows come from `signoff sim` runs of those two benches at tt, slow and fast on the same netlists, because the whole run stopped them on a fault of the device probes that was mended afterwards (doc/failures.md, section 5), and gm_loops from `signoff run signoff/gm.toml`. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
+The figures below are from the clean-clone CI run of 23 December 2026 on commit 2999199 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
 
 | Row | Figure | Limit | Worst (range) | Source | Status |
 |---|---|---|---|---|---|
@@ -60,8 +60,8 @@ The figures below are from the whole sign-off run of 23 December 2026 (`signoff 
 | im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -49.7 dBc at fast (-63.8 dBc to -49.7 dBc), -55.4 dBc at tt | extracted | missed at fast |
 | im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.0 dBc at slow (-69.4 dBc to -64.0 dBc), -65.7 dBc at tt | extracted | met |
 | noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 684 uV at fast, 125 C (495 uV to 684 uV) | extracted | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.04 % and -1.75 % at fast, 0.94 % for K30 at slow (from the whole run's K against the remade typical values) | extracted | met |
-| test_k15_typical, test_k30_typical | K15 = 0.8519, K30 = 0.7927 at tt (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | remade from the typical run | extracted | met |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.04 % (K15, slow) and -1.75 % (K30, fast); K30 0.94 % at slow | extracted | met |
+| test_k15_typical, test_k30_typical | K15 = 0.8519, K30 = 0.7927 at tt (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | 0.0002 % | extracted | met |
 | power | Power, TEST low, tt | at most 60 mW | 56.8 mW | extracted | met |
 | pm_follower | Least follower-loop phase margin | at least 55 degrees | 77.9 degrees at tt, -40 C (77.9 to 81.5 degrees) | extracted | met |
 | pm_cmfb | Least CMFB phase margin | at least 55 degrees | 61.7 degrees at slow, -40 C (61.7 to 69.5 degrees) | extracted | met |
@@ -103,22 +103,22 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 137 s | 392 s |
-| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 65 s | 1005 s |
-| ac | Tcl, searches for both settings, AC | 9 | 424 s | 3083 s |
-| im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 671 s | 1997 s |
-| noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 263 s | 1813 s |
-| testmode | Tcl, searches, AC, transient with TEST rising, seeded source noise | 3 | 1181 s | 3474 s |
-| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 25 s | 25 s |
-| stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 173 s | 1468 s |
-| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 5 s |
-| offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 30 s | 754 s |
-| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 8 s | 95 s |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 5 s |
-| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 32 s | 156 s |
-| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net | 9 | not timed apart | 83 s for all nine side by side |
+| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 77 s | 222 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 36 s | 558 s |
+| ac | Tcl, searches for both settings, AC | 9 | 182 s | 1559 s |
+| im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 294 s | 869 s |
+| noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 90 s | 734 s |
+| testmode | Tcl, searches, AC, transient with TEST rising, seeded source noise | 3 | 826 s | 2429 s |
+| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 15 s | 15 s |
+| stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 127 s | 1081 s |
+| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 3 s |
+| offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 22 s | 564 s |
+| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 2 s | 31 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 2 s |
+| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 18 s | 85 s |
+| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net | 9 | 28 s | 211 s |
 
-The times are wall times of each run, taken from its run folder, in the whole run of 23 December 2026 on the extracted gm (window and startup from their own runs). That run shared the 8 cores with other simulations for most of its length (up to 14 ngspice processes at once), so the times are high, and its spec check took 2133 s. The longest run, testmode at 1181 s, sets the floor of the CI time; on the schematic it took 505 s in the first whole run.
+The times are wall times of each run, taken from its run folder, in the clean-clone CI run of 23 December 2026 on the extracted gm (commit 2999199), which had the 8 cores to itself. That CI run took 1414 s in all, of which 1269 s were the filter's spec check. The longest run, testmode at 826 s, sets the floor of the CI time; on the schematic it took 505 s in the first whole run.
 
 ## 6. Files
 
