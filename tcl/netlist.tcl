@@ -333,13 +333,11 @@ proc netlist::reduce {text cell {keep {}}} {
         }
         # Back to the chain's first end
         set current $name
-        set from [lindex [dict get $resistors $name] 1]
         set head [lindex [dict get $resistors $name] 0]
         set steps 0
         while {[dict exists $joint $head] && $steps < [dict size $resistors]} {
             set next [lsearch -inline -not -exact [dict get $ends $head] $current]
             lassign [dict get $resistors $next] a b
-            set from $head
             set head [expr {$a eq $head ? $b : $a}]
             set current $next
             incr steps
@@ -356,8 +354,8 @@ proc netlist::reduce {text cell {keep {}}} {
         while 1 {
             dict set done $current 1
             lappend chain $current
-            lassign [dict get $resistors $current] a b
-            set length [expr {$length + [value [dict get [lindex [dict get $resistors $current] 4] l]]}]
+            lassign [dict get $resistors $current] a b - - params
+            set length [expr {$length + [value [dict get $params l]]}]
             set node [expr {$a eq $node ? $b : $a}]
             if {![dict exists $joint $node]} {
                 break
