@@ -62,11 +62,12 @@ in the README and in ``signoff/pending``, from the last whole run.
      - The n-well of M1 and the junctions at X give G(s) = alpha (1/R + s C_X),
        which lowers Q and the cutoff at alpha = 1.
      - serious
-     - C_X is a cparasitic at each X in the gm and gmbuf schematics, and the
-       node capacitors are predistorted for it.
-     - ``tune`` bench, row ``tune_high`` at slow and 125 C; on the extracted
-       gm and with the model's transcapacitance it waits for those parts
-       (``signoff/pending``).
+     - C_X is a cparasitic at each X in the gmbuf schematic, and in gm it is
+       the extraction's (69 fF at X, 27.8 fF of it the n-wells); the node
+       capacitors are predistorted for it.
+     - ``tune`` bench, row ``tune_high`` at slow and 125 C, on the extracted
+       gm (36.1 MHz in the CI run of 23 December 2026); with the model's
+       transcapacitance it waits for the model (``signoff/pending``).
    * - R6
      - A CMFB sense network of 100/G per leg has a pole near 15 MHz, below any
        usable crossover with five loops on a node.
@@ -228,9 +229,12 @@ severity, the fix and the test or run that covers it.
      - The kit's Magic rules leave the n-well's junction capacitance
        undefined, so the extracted gm would lose C_X in all nine instances.
      - serious
-     - The extracted netlist is to carry each n-well's junction capacitance
-       from its drawn area and perimeter. It waits for the drawn gm.
-     - Listed in ``signoff/pending`` (``gm_layout``) until the drawn gm.
+     - The extracted netlist carries each n-well's junction capacitance from
+       its drawn area and perimeter (``tools/pex.tcl``, ``doc/layout.md``,
+       section 4), signed off through the ``extracted`` key.
+     - ``tests/wells.test`` (a known well gives its known capacitance, a
+       missing or garbled input fails); ``tune`` and ``ac`` benches, rows
+       ``tune_high`` and ``stopband``, on the extraction.
    * - V5
      - A pull-down judged at the latch itself only moves the latch, because
        there its current equals the drivers' excess by definition.
