@@ -17,6 +17,14 @@ set handle [open [bench::told NETLIST]]
 set cells [read $handle]
 close $handle
 
+# bias has no layout, so the configuration lists gm alone and this bench
+# reads bias's schematic netlist itself, as a fixture of the drawn cell
+set bias [file join $bench::root build netlist bias.spice]
+if {![file isfile $bias]} {
+    return -code error "no bias netlist $bias: run make netlists"
+}
+bench::note "bias is simulated from its schematic netlist [file join build netlist bias.spice], read as a fixture"
+
 set dut [netlist::subcircuit $cells gm]
 set dut [netlist::regate $dut gp xp gp_loop]
 set dut [netlist::regate $dut gn xn gn_loop]
@@ -34,8 +42,9 @@ set dut [string map [list "\n.ends gm_loops" "\n$probes\n.ends gm_loops"] $dut]
 # here (1/G at VTUNE = VDD), so the cell's CMFB is the node's only one. G3a
 # and G3b drive 20 kOhm and 1 pF, which keep their own outputs in range.
 
-set harness [string map [list @DUT@ $dut @CMPROBE@ [netlist::probe cm cmin cmout]] {
+set harness [string map [list @DUT@ $dut @BIAS@ $bias @CMPROBE@ [netlist::probe cm cmin cmout]] {
 * gm loops harness
+.include @BIAS@
 @DUT@
 
 xbias   VDD 0 IREF VCM vcmref vbns vbp vbn vcp vbsh bias
@@ -81,9 +90,10 @@ set loops {
 
 set margins {}
 foreach vtune [list 0 [bench::vdd]] {
+    set sources "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n"
+    set results [bench::loop_margins gmloops $loops {p n cm} $sources $harness_copy]
     foreach {probe loop source node unstable} $loops {
-        set sources "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n"
-        set result [bench::loop_margin gmloops $loops $probe $sources $harness_copy]
+        set result [dict get $results $probe]
         set margin [dict get $result margin]
         bench::note [format "loop %-2s (%s) VTUNE %.2f V: margin %6.1f deg at %8.2f MHz" \
             $probe $loop $vtune $margin [expr {[dict get $result frequency] / 1e6}]]

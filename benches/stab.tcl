@@ -10,8 +10,8 @@ bench::anchor
 # Probes in a copy of the netlist
 # ----------------------------------------------------------------------------
 # Every probe is a zero-volt source with a current source beside it, so an
-# idle probe leaves its loop closed. A probe is driven by the parameters
-# pv_NAME and pi_NAME (Tian's two injections).
+# idle probe leaves its loop closed. Each gm, gmbuf and the bias replica
+# carry a follower probe, and each node's cells share one CMFB probe.
 
 
 set handle [open [bench::told NETLIST]]
@@ -33,8 +33,7 @@ set bias [netlist::regate [netlist::subcircuit $cells bias] gr xr gr_loop]
 set bias [netlist::rename $bias bias bias_stab "params: pv_f=0 pi_f=0"]
 set bias [string map [list "\n.ends bias_stab" "\n[netlist::probe f gr_loop gr]\n.ends bias_stab"] $bias]
 
-# The filter: each node's cells share one CMFB probe, and G5a, gmbuf and the
-# bias replica carry the follower probes.
+# The filter with the probed cells
 set handle [open [file join $bench::root spice rangmc.spice]]
 set filter [read $handle]
 close $handle
@@ -46,13 +45,10 @@ foreach line [split $filter \n] {
     if {[dict exists $nodes $instance]} {
         set node [dict get $nodes $instance]
         set line [regsub {\s+gm\s*$} $line " cmin_$node cmout_$node gm_stab"]
-        if {$instance eq "xg5a"} {
-            append line " pv_f={pv_gm} pi_f={pi_gm}"
-        }
     } elseif {$instance eq "xbuf"} {
-        set line [regsub {\s+gmbuf\s*$} $line { cmin_out cmout_out gmbuf_stab pv_f={pv_buf} pi_f={pi_buf}}]
+        set line [regsub {\s+gmbuf\s*$} $line { cmin_out cmout_out gmbuf_stab}]
     } elseif {$instance eq "xbias"} {
-        set line [regsub {\s+bias\s*$} $line { bias_stab pv_f={pv_replica} pi_f={pi_replica}}]
+        set line [regsub {\s+bias\s*$} $line { bias_stab}]
     } elseif {[string match -nocase ".ends*" $line]} {
         foreach node {v1 v2 v3 out} {
             lappend lines [netlist::probe $node cmin_$node cmout_$node]
@@ -92,8 +88,18 @@ close $handle
 # Probe, its loop, its zero-volt source, its return node, and the
 # right-half-plane poles of the opened loop. A gm node's common mode runs
 # away with its CMFB opened (benches/gmloops.tcl), so those loops count one.
+#
+# Each distinct loop is opened once. G3a and G3b, G5a and G5b, and G6a and
+# G6b are identical cells with the same inputs on the same node, so the
+# first of each pair stands for both. The other gm cells differ in the node
+# that drives them or the node that they drive.
 set probes {
-    gm      follower  v.xdut.xg5a.vprobe_f  xdut.xg5a.gp      0
+    g1      follower  v.xdut.xg1.vprobe_f   xdut.xg1.gp       0
+    g2      follower  v.xdut.xg2.vprobe_f   xdut.xg2.gp       0
+    g3      follower  v.xdut.xg3a.vprobe_f  xdut.xg3a.gp      0
+    g4      follower  v.xdut.xg4.vprobe_f   xdut.xg4.gp       0
+    g5      follower  v.xdut.xg5a.vprobe_f  xdut.xg5a.gp      0
+    g6      follower  v.xdut.xg6a.vprobe_f  xdut.xg6a.gp      0
     buf     follower  v.xdut.xbuf.vprobe_f  xdut.xbuf.gp      0
     replica follower  v.xdut.xbias.vprobe_f xdut.xbias.gr     0
     v1      cmfb      v.xdut.vprobe_v1      xdut.cmout_v1     1
@@ -114,18 +120,31 @@ cvcm    VCM  0 @CVCM@
 }]
 }
 
-# The VCM pin is loaded with nothing and with 100 nF, the ends of its range.
+# VTUNE reaches the gm cells' loops, which are opened at both of its ends.
+# gmbuf's tuning gate is tied off and the replica sits in bias, so the
+# buffer's two loops and the replica's are opened once, at VTUNE = 0 V. The
+# replica drives the VCM pin, which is loaded with nothing and with 100 nF,
+# the ends of its range.
+set tuned {g1 g2 g3 g4 g5 g6 v1 v2 v3}
+set runs [list \
+    0            1e-18 [concat $tuned buf out replica] \
+    [bench::vdd] 1e-18 $tuned \
+    0            100n  replica]
+
+set kinds [dict create]
+foreach {name loop source node unstable} $probes {
+    dict set kinds $name $loop
+}
 set worst {follower {} cmfb {}}
-foreach vtune [list 0 [bench::vdd]] {
-    foreach {probe loop source node unstable} $probes {
-        foreach cvcm [expr {$probe eq "replica" ? {1e-18 100n} : {1e-18}}] {
-            set result [bench::loop_margin stab $probes $probe [sources $vtune $cvcm] \
-                $harness_copy]
-            set margin [dict get $result margin]
-            bench::note [format "loop %-8s VTUNE %.2f V, VCM load %-6s margin %6.1f deg at %8.2f MHz" \
-                $probe $vtune $cvcm $margin [expr {[dict get $result frequency] / 1e6}]]
-            dict lappend worst $loop $margin
-        }
+foreach {vtune cvcm opened} $runs {
+    set results [bench::loop_margins stab $probes $opened [sources $vtune $cvcm] $harness_copy]
+    foreach probe $opened {
+        set loop [dict get $kinds $probe]
+        set result [dict get $results $probe]
+        set margin [dict get $result margin]
+        bench::note [format "loop %-8s VTUNE %.2f V, VCM load %-6s margin %6.1f deg at %8.2f MHz" \
+            $probe $vtune $cvcm $margin [expr {[dict get $result frequency] / 1e6}]]
+        dict lappend worst $loop $margin
     }
 }
 bench::figure pm_follower_deg [tcl::mathfunc::min {*}[dict get $worst follower]]

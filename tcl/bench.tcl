@@ -221,43 +221,65 @@ proc bench::probed_deck {path instances} {
 # ----------------------------------------------------------------------------
 # PROBES lists Tian's probes as {name loop source node unstable}: the probe's
 # zero-volt source, the node that it returns to, and the right-half-plane
-# poles of the opened loop. A probe is driven by the parameters pv_NAME and
-# pi_NAME. SOURCES holds the deck's supplies and inputs.
+# poles of the opened loop. A probe's sources take their AC values from the
+# parameters pv_NAME and pi_NAME, which are all zero here. SOURCES holds the
+# deck's supplies and inputs.
 
-# Phase margin of one probe's loop from its voltage and current injections,
-# as measure::phase_margin returns it
-proc bench::loop_margin {stem probes probe sources harness} {
-    foreach kind {v i} {
-        set params {}
-        foreach {name loop source node unstable} $probes {
-            lappend params "pv_$name=[expr {$name eq $probe && $kind eq "v"}]"
-            lappend params "pi_$name=[expr {$name eq $probe && $kind eq "i"}]"
-            if {$name eq $probe} {
-                set wanted [list $source $node $unstable]
-            }
+# Phase margins of the probes OPENED, each as measure::phase_margin returns
+# it, from one ngspice run that sets each injection in turn with alter. The
+# operating point is the same for every injection, so one deck serves them
+# all and the netlist is read once.
+proc bench::loop_margins {stem probes opened sources harness} {
+    set params {}
+    set entries [dict create]
+    foreach {name loop source node unstable} $probes {
+        lappend params "pv_$name=0" "pi_$name=0"
+        dict set entries $name [list $source $node $unstable]
+    }
+    set steps {}
+    foreach probe $opened {
+        if {![dict exists $entries $probe]} {
+            return -code error "bench::loop_margins: no probe $probe"
         }
-        lassign $wanted source node unstable
-        set body [string map [list @PARAMS@ [join $params] @NODE@ $node @SOURCE@ $source] {
+        lassign [dict get $entries $probe] source node
+        set current [regsub {^v\.} [regsub {vprobe_} $source iprobe_] i.]
+        foreach {kind on off} [list v $source "" i $current $source] {
+            if {$off ne ""} {
+                lappend steps "alter @$off\[acmag\] = 0"
+            }
+            lappend steps "alter @$on\[acmag\] = 1" \
+                "ac dec 20 10k 10g" \
+                "let ret = v($node)" \
+                "let cur = i($source)" \
+                "let ret_re = real(ret)" \
+                "let ret_im = imag(ret)" \
+                "let cur_re = real(cur)" \
+                "let cur_im = imag(cur)" \
+                "wrdata @RUN@_${probe}_$kind.txt ret_re ret_im cur_re cur_im"
+        }
+        lappend steps "alter @$current\[acmag\] = 0"
+    }
+    set body [string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
 .param @PARAMS@
 
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10k 10g
-let ret = v(@NODE@)
-let cur = i(@SOURCE@)
-let ret_re = real(ret)
-let ret_im = imag(ret)
-let cur_re = real(cur)
-let cur_im = imag(cur)
-wrdata @RUN@.txt ret_re ret_im cur_re cur_im
+@STEPS@
 .endc
 }]
-        lassign [simulate $stem "loop $probe, $kind injection" $sources$body $harness] name
-        set run($kind) [table $name]
+    lassign [simulate $stem "loops [join $opened {, }]" $sources$body $harness] name
+
+    set result [dict create]
+    foreach probe $opened {
+        set unstable [lindex [dict get $entries $probe] 2]
+        set voltage [table ${name}_${probe}_v]
+        set current [table ${name}_${probe}_i]
+        lassign [measure::tian_loop_gain \
+            [dict get $voltage ret_re] [dict get $voltage ret_im] \
+            [dict get $current cur_re] [dict get $current cur_im]] loop_re loop_im
+        dict set result $probe [measure::phase_margin [lindex [dict values $voltage] 0] \
+            $loop_re $loop_im $unstable]
     }
-    lassign [measure::tian_loop_gain \
-        [dict get $run(v) ret_re] [dict get $run(v) ret_im] \
-        [dict get $run(i) cur_re] [dict get $run(i) cur_im]] loop_re loop_im
-    return [measure::phase_margin [lindex [dict values $run(v)] 0] $loop_re $loop_im $unstable]
+    return $result
 }

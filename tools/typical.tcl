@@ -25,56 +25,60 @@ if {$names eq ""} {
 # Runs
 # ----------------------------------------------------------------------------
 
-# Each bench has its own run folder and one ngspice at a time, so they all
-# start together and the job takes about as long as the longest bench.
+# Each bench has its own run folder and one ngspice at a time, and at most
+# one bench runs per core. Each bench is printed as soon as it ends.
 proc finish {name channel} {
-    global output began seconds failed pending
+    global output began seconds broken running
     append output($name) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        set failed 1
-        append output($name) "\n$message"
-    }
+
+    # signoff sim exits non-zero while a row is missed, which the table
+    # shows, so only a bench that printed no row is broken.
+    catch {close $channel}
     set seconds($name) [expr {([clock milliseconds] - $began($name)) / 1000.0}]
-    incr pending -1
+    if {![regexp -line {^row \w+, } $output($name)]} {
+        lappend broken $name
+    }
+    puts "==== $name ([format %.0f $seconds($name)] s)"
+    puts [string trimright $output($name)]
+    flush stdout
+    incr running -1
 }
 
-set failed 0
-set pending 0
-foreach name $names {
-    set output($name) ""
-    set began($name) [clock milliseconds]
-    set channel [open "|signoff sim [list $config] $name --corner tt -j 1 2>@1" r]
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list finish $name $channel]
-    incr pending
-}
-while {$pending > 0} {
-    vwait pending
+set cores [exec nproc]
+set broken {}
+set running 0
+set waiting $names
+while {[llength $waiting] > 0 || $running > 0} {
+    while {$running < $cores && [llength $waiting] > 0} {
+        set waiting [lassign $waiting name]
+        set output($name) ""
+        set began($name) [clock milliseconds]
+        set channel [open "|signoff sim [list $config] $name --corner tt -j 1 2>@1" r]
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list finish $name $channel]
+        incr running
+    }
+    vwait running
 }
 
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
-set table {}
+puts "\n==== Rows at the typical corner"
 foreach name $names {
-    puts "==== $name ([format %.0f $seconds($name)] s)"
-    puts [string trimright $output($name)]
     foreach line [split $output($name) \n] {
         if {[regexp {^row (\w+), (.*)$} $line -> row result]} {
-            lappend table [list $row $name $result]
+            puts [format "%-18s %-9s %s" $row $name $result]
         }
     }
-    lappend table [list "" $name [format "bench time %.0f s" $seconds($name)]]
+    puts [format "%-18s %-9s bench time %.0f s" "" $name $seconds($name)]
 }
-
-puts "\n==== Rows at the typical corner"
-foreach entry $table {
-    lassign $entry row name result
-    puts [format "%-18s %-9s %s" $row $name $result]
+if {[llength $broken] > 0} {
+    puts "\nbenches that printed no row: [join $broken {, }]"
+    exit 1
 }
-exit $failed
