@@ -236,15 +236,53 @@ proc netlist::merge {text} {
 # make a run several times slower than the schematic. reduce removes both
 # from the subcircuit CELL, leaving its ports and the nodes in KEEP:
 #   - a chain of resistor segments of one model, width and body whose joints
-#     touch no other device becomes one segment of their summed length; each
-#     joint's capacitors are shared between the two ends by its place along
-#     the chain;
+#     touch no other device becomes one segment of their summed length, with
+#     the contact heads of every segment (see below); each joint's capacitors
+#     are shared between the two ends by its place along the chain;
 #   - a node that only capacitors and the extraction's tie to ground
 #     (1e15 Ohm) touch is removed by the star-mesh transform, exact for such
 #     a node: C_ij = C_i C_j / sum C;
 #   - capacitors between the same two nodes are summed.
+#
+# The kit's rppd, rhigh and rsil put a contact resistance rz = rzspec/w at
+# each end of each segment, which a longer body alone would drop (4 percent of
+# the core resistor). A merged chain of N segments is therefore given
+# rzspec = N times the kit's figure, from CONTACTS (model to rzspec in Ohm m,
+# read by netlist::contacts). This keeps the heads in the kit's own model,
+# with their own temperature coefficient and off the sheet-resistance corner,
+# which a body lengthened to match at tt would not.
 
-proc netlist::reduce {text cell {keep {}}} {
+# The contact figure rzspec of each resistor subcircuit in the text of the
+# kit's resistor model library, as a dict
+proc netlist::contacts {text} {
+    set found [dict create]
+    set name ""
+    foreach line [split [string map [list "\n+" " "] $text] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set name ""
+            continue
+        }
+        if {$name eq "" || ![regexp -nocase {(?:^|\s)rzspec\s*=\s*(\S*)} $line -> word]} {
+            continue
+        }
+        if {[catch {value $word} ohmMetres] || $ohmMetres <= 0} {
+            error "netlist::contacts: unreadable rzspec \"$word\" of $name"
+        }
+        if {[dict exists $found $name]} {
+            error "netlist::contacts: $name has rzspec twice"
+        }
+        dict set found $name $ohmMetres
+    }
+    if {[dict size $found] == 0} {
+        error "netlist::contacts: no resistor subcircuit with rzspec"
+    }
+    return $found
+}
+
+proc netlist::reduce {text cell contacts {keep {}}} {
     set lines [split [string map [list "\n+" " "] $text] \n]
     set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+${cell}(\\s|$)"]
     set end [lsearch -start [expr {$start + 1}] -regexp -nocase $lines {^\.ends}]
@@ -322,6 +360,7 @@ proc netlist::reduce {text cell {keep {}}} {
         lassign [dict get $resistors $first] - - body1 model1 params1
         lassign [dict get $resistors $second] - - body2 model2 params2
         if {$first ne $second && $model1 eq $model2 && $body1 eq $body2
+                && [lsort [dict keys $params1]] eq {l w} && [lsort [dict keys $params2]] eq {l w}
                 && [value [dict get $params1 w]] == [value [dict get $params2 w]]} {
             dict set joint $node 1
         }
@@ -367,9 +406,13 @@ proc netlist::reduce {text cell {keep {}}} {
             continue
         }
 
-        # One segment, the joints' capacitors shared out by position
+        # One segment with every head, the joints' capacitors shared out by position
         lassign [dict get $resistors [lindex $chain 0]] - - body model params
+        if {![dict exists $contacts $model]} {
+            error "netlist::reduce: no contact figure for $model"
+        }
         dict set params l [format %.6gu [expr {$length * 1e6}]]
+        dict set params rzspec [format %.6g [expr {[llength $chain] * [dict get $contacts $model]}]]
         foreach extra [lrange $chain 1 end] {
             dict unset resistors $extra
         }

@@ -7,7 +7,9 @@
 # The fingers of each MOS in EXTRACTED are joined into one device
 # (netlist::merge), and the joints of folded resistors and the pieces of
 # metal that touch no device are taken out (netlist::reduce), except nets
-# that the layout names, which benches probe. Magic then reads
+# that the layout names, which benches probe. A merged resistor keeps the
+# contact heads of its segments by the figures of the kit's resistor model
+# library, read from PDK_ROOT. Magic then reads
 # LAYOUT, flattens CELL, and names the net of every n-well; each well gets
 # its junction capacitance to VSS at BIAS volts of reverse bias
 # (tcl/wells.tcl), added to the subcircuit CELL. The wells and their figures
@@ -43,6 +45,16 @@ if {![info exists env(PDK_ROOT)]} {
     fail "PDK_ROOT is not set"
 }
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models resistors_mod.lib]
+if {![file readable $library]} {
+    fail "cannot read $library"
+}
+set channel [open $library r]
+if {[catch {netlist::contacts [read $channel]} contacts]} {
+    close $channel
+    fail $contacts
+}
+close $channel
 
 # ============================================================================
 # Wells and their nets, in Magic
@@ -136,7 +148,7 @@ foreach word [regexp -all -inline {\S+} $text] {
     }
 }
 if {[catch {
-    wells::annotate [netlist::reduce [netlist::merge $text] $cell [lsort -unique $named]] \
+    wells::annotate [netlist::reduce [netlist::merge $text] $cell $contacts [lsort -unique $named]] \
         $cell VSS $added
 } netlist]} {
     fail $netlist
