@@ -12,7 +12,7 @@ T {The 3.0 V stack is budgeted in the stack note of the doc folder. The top sour
 the folding cascodes and the follower and output sinks run from local gates
 (vtp, vcl, vbo, vcn) at low current density, so each keeps 20 mV of margin with
 0.40 V of swing per side at X and at the output at every corner.
-Each side of the core is 2.44 kOhm (rppd w=1u l=9.2u), so G = 0.40 mS at VTUNE = VDD.
+Each side of the core is 2.50 kOhm (two rppd w=1u l=4.6u), so G = 0.40 mS at VTUNE = VDD.
 Both output branches are double cascodes, so the output conductance stays
 below 1 uS per side over the whole tuning range at tt.} 0 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VDD}
@@ -150,13 +150,20 @@ C {devices/lab_pin.sym} 2220 420 0 0 {name=l206 lab=kn}
 C {devices/lab_pin.sym} 2220 480 0 0 {name=l207 lab=OUTP}
 
 T {-------- core resistor and tuning --------} 300 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RCP w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {sg13g2_pr/rppd.sym} 420 1000 0 0 {name=RCP1 w=1u l=4.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l69 lab=xp}
-C {devices/lab_pin.sym} 420 1030 0 0 {name=l70 lab=rmid}
-C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RCN w=1u l=9.2u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l70 lab=linkp}
+C {sg13g2_pr/rppd.sym} 420 1100 0 0 {name=RCP2 w=1u l=4.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l500 lab=linkp}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l501 lab=rmid}
+C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=RCN1 w=1u l=4.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l71 lab=xn}
-C {devices/lab_pin.sym} 620 1030 0 0 {name=l72 lab=rmid}
-T {R = 2.44 kOhm each, midpoint left open: G = 0.40 mS at tt} 460 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l72 lab=linkn}
+C {sg13g2_pr/rppd.sym} 620 1100 0 0 {name=RCN2 w=1u l=4.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=l502 lab=linkn}
+C {devices/lab_pin.sym} 620 1130 0 0 {name=l503 lab=rmid}
+T {R = 2.50 kOhm each as two segments, the layout's A and B pairs, so the
+four contact heads per side are simulated; midpoint left open: G = 0.40 mS at tt} 460 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MTUNE l=0.5u w=88u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l73 lab=VTUNE}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l74 lab=VDD}
