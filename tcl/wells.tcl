@@ -9,9 +9,11 @@
 # area and perimeter.
 #
 # Junction figures: the kit's n-well to p-substrate diode of the isolation box
-# (ddnwpsub in the kit's ngspice diode library, model doutcaparea_mod with no
-# drawn spacing), the only n-well to substrate junction that the kit models.
-# They apply to the well of a pMOS as an estimate.
+# (ddnwpsub in the kit's ngspice diode library, models doutcaparea_mod and
+# doutcapcorner_mod with no drawn spacing), the only n-well to substrate
+# junction that the kit models. They apply to the well of a pMOS as an
+# estimate. Besides the area and edge terms, the kit gives every well a fixed
+# corner sidewall of 14.4 um with figures of its own, about 3.4 fF at 2.1 V.
 
 namespace eval wells {
     namespace export rects regions capacitance annotate
@@ -22,6 +24,10 @@ namespace eval wells {
     variable edgeCap     471.3008e-18 ;# F/um, cjsw
     variable edgeGrading 0.2842892    ;# mjsw
     variable edgeBuiltIn 0.6372219    ;# V, php
+    variable cornerLength  14.4          ;# um, pj
+    variable cornerCap     389.8354e-18  ;# F/um, cjsw
+    variable cornerGrading 0.3029153     ;# mjsw
+    variable cornerBuiltIn 0.51          ;# V, php
 }
 
 # ============================================================================
@@ -148,6 +154,10 @@ proc wells::capacitance {area perimeter bias} {
     variable edgeCap
     variable edgeGrading
     variable edgeBuiltIn
+    variable cornerLength
+    variable cornerCap
+    variable cornerGrading
+    variable cornerBuiltIn
     foreach {name value} [list area $area perimeter $perimeter bias $bias] {
         if {![string is double -strict $value] || $value < 0} {
             error "wells::capacitance: $name must be a number of at least 0, got \"$value\""
@@ -155,7 +165,8 @@ proc wells::capacitance {area perimeter bias} {
     }
     set bottom [expr {$areaCap * $area / pow(1 + $bias / $areaBuiltIn, $areaGrading)}]
     set side [expr {$edgeCap * $perimeter / pow(1 + $bias / $edgeBuiltIn, $edgeGrading)}]
-    return [expr {$bottom + $side}]
+    set corner [expr {$cornerCap * $cornerLength / pow(1 + $bias / $cornerBuiltIn, $cornerGrading)}]
+    return [expr {$bottom + $side + $corner}]
 }
 
 # ============================================================================

@@ -65,21 +65,28 @@ test regions-1.3 {overlapping tiles fail} -body {
 # Capacitance
 # ============================================================================
 
-# At zero bias, 100 um2 and 40 um give 100 x 70.13 aF + 40 x 471.30 aF
-test capacitance-1.1 {zero bias gives the area and edge figures} -body {
+# At zero bias, 100 um2 and 40 um give 100 x 70.13 aF + 40 x 471.30 aF, and
+# the corner 14.4 x 389.84 aF
+test capacitance-1.1 {zero bias gives the area, edge and corner figures} -body {
     wells::capacitance 100 40 0
-} -match absolute -result {25.865e-15 0.005e-15}
+} -match absolute -result {31.479e-15 0.005e-15}
 
 # At 2 V: 7.013 fF / (1 + 2/0.3357)^0.3874 + 18.852 fF / (1 + 2/0.6372)^0.2843
-test capacitance-1.2 {reverse bias lowers both parts by their grading} -body {
+# + 5.614 fF / (1 + 2/0.51)^0.3029
+test capacitance-1.2 {reverse bias lowers every part by its grading} -body {
     wells::capacitance 100 40 2.0
-} -match absolute -result {15.904e-15 0.01e-15}
+} -match absolute -result {19.361e-15 0.01e-15}
 
-test capacitance-1.3 {a well of twice the size has twice the capacitance} -body {
-    expr {[wells::capacitance 200 80 2.0] / [wells::capacitance 100 40 2.0]}
-} -match absolute -result {2.0 1e-9}
+# 5.614 fF / (1 + 2.1/0.51)^0.3029 = 3.423 fF at the level of X
+test capacitance-1.3 {a well of no size still has its corner} -body {
+    wells::capacitance 0 0 2.1
+} -match absolute -result {3.423e-15 0.002e-15}
 
-test capacitance-1.4 {a word for an area fails} -body {
+test capacitance-1.4 {the corner is counted once a well} -body {
+    expr {2 * [wells::capacitance 100 40 2.0] - [wells::capacitance 200 80 2.0]}
+} -match absolute -result {3.464e-15 0.002e-15}
+
+test capacitance-1.5 {a word for an area fails} -body {
     wells::capacitance big 40 2.0
 } -returnCodes error -match glob -result {*area must be a number*}
 
