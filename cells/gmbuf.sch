@@ -234,7 +234,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=MCMS l=0.5u w=40u ng=8 m=1 mo
 C {devices/lab_pin.sym} 1480 1900 0 0 {name=l133 lab=cms}
 C {devices/lab_pin.sym} 1520 1900 0 0 {name=l134 lab=VDD}
 C {devices/lab_pin.sym} 1520 1870 0 0 {name=l135 lab=tail}
-C {devices/lab_pin.sym} 1520 1930 0 0 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 1520 1930 0 0 {name=l136 lab=cmd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1900 0 0 {name=MCMR l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1900 0 0 {name=l137 lab=VCMREF}
 C {devices/lab_pin.sym} 1820 1900 0 0 {name=l138 lab=VDD}
@@ -250,6 +250,15 @@ T {mirrors 1:5 into MFP and MFN. 0.1 V of degeneration keeps the cmc pole high} 
 C {sg13g2_pr/rppd.sym} 1820 2200 0 0 {name=RD w=1u l=7.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 1820 2170 0 0 {name=l153 lab=sd}
 C {devices/lab_pin.sym} 1820 2230 0 0 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2050 0 0 {name=MDS l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2050 0 0 {name=l215 lab=cmd}
+C {devices/lab_pin.sym} 1520 2050 0 0 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 1520 2020 0 0 {name=l217 lab=cmd}
+C {devices/lab_pin.sym} 1520 2080 0 0 {name=l218 lab=sds}
+T {dummy of MD: both pair drains sit at the same level, no systematic offset} 1160 2110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1520 2200 0 0 {name=RDS w=1u l=7.6u model=rppd spiceprefix=X b=0 m=1 body=VSS}
+C {devices/lab_pin.sym} 1520 2170 0 0 {name=l219 lab=sds}
+C {devices/lab_pin.sym} 1520 2230 0 0 {name=l220 lab=VSS}
 
 T {-------- local bias --------} 2600 1600 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2720 1600 0 0 {name=RFB w=1u l=11.4u model=rppd spiceprefix=X b=0 m=1 body=VSS}
