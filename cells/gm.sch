@@ -54,7 +54,7 @@ T {own well tied to X; 195 uA, not more width, keeps V_SG down and C_X small} 46
 C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=RLSP w=1u l=78u model=rppd spiceprefix=X b=0 m=1 body=VSS}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l15 lab=gp}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l16 lab=d1p}
-T {20.3 kOhm: 0.66 V at ss and -40 C, 0.81 V at ff and 125 C with res bcs, both at 3.0 V.
+T {20.1 kOhm: 1.00 V at tt; 0.63 V at ss and -40 C, 0.94 V at ff and 125 C with res bcs, both at 3.0 V.
 M1 keeps its window where the low resistor corner cuts the shift} 740 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=CLSP w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}
 C {sg13g2_pr/cap_cmim.sym} 590 300 0 0 {name=CLSP2 w=22.6u l=22.6u model=cap_cmim spiceprefix=X m=1}

@@ -17,7 +17,7 @@ The cell therefore runs each device of the chain at low current density from a l
 
 The port list is unchanged. VCP is no longer used inside gm, because node A now follows the local vtp rather than the bias cell's VCP generator, which still serves gmbuf.
 
-M1 carries a constant 195 uA (MBP less the fixed part of the shift current), so its V_SG is cut without a wider M1 and C_X stays small. MCAP carries the remaining 270 uA of the 460 uA top current standing, so node A moves by only 0.08 V to 0.12 V over the window. The level shift between M1's drain and M2's gate is RLS times two currents, a fixed 25 uA from VBP (MSBP) and a VBSH half unit (MLP) that rises with VDD and falls with the threshold. MBSP sinks a copy of the VBSH part again, so M1's current does not move with it. The shift is 0.59 V at slow and -40 C, 0.77 V at tt and 0.99 V at fast and 125 C. It is kept as small as M1 allows, because the latch pull-downs MLCP and MLCN turn on when an output rises far above d1. The outputs now sit at most 0.27 V above d1 at rest (fast, 125 C), where each pull-down leaks 0.17 uA at the top of the output swing.
+M1 carries a constant 195 uA (MBP less the fixed part of the shift current), so its V_SG is cut without a wider M1 and C_X stays small. MCAP carries the remaining 270 uA of the 460 uA top current standing, so node A moves by only 0.08 V to 0.12 V over the window. The level shift between M1's drain and M2's gate is RLS times two currents, a fixed 25 uA from VBP (MSBP) and a VBSH half unit (MLP) that rises with VDD and falls with the threshold. MBSP sinks a copy of the VBSH part again, so M1's current does not move with it. The shift is 0.70 V at slow and -40 C, 1.00 V at tt and 3.3 V, and 1.02 V at fast and 125 C, with typical resistors and the corner cases at 3.0 V. The low resistor corner takes 8 to 9 percent off it. These figures are from one gm schematic with bias at its operating point; the extracted gm, whose shift resistor keeps the contact heads of its six segments, gives 2.5 percent more. The shift is kept as small as M1 allows, because the latch pull-downs MLCP and MLCN turn on when an output rises far above d1. The outputs now sit at most 0.27 V above d1 at rest (fast, 125 C), where each pull-down leaks 0.17 uA at the top of the output swing.
 
 ## 2. Common-mode reference
 
@@ -94,7 +94,7 @@ The main sizes and their reasons are listed below. Every other device keeps the 
 | MNCP, MNCN | w=360u l=0.5u ng=72 | V_DSsat 0.11 V to 0.17 V at 270 uA |
 | MSP, MSN | w=108u l=1u ng=20 | at the density of MNO, 120 uA |
 | MFP, MFN | w=144u l=1u ng=24 | three times MD, 150 uA, so the common mode holds within 20 mV |
-| RCP, RCN | w=1u l=9.2u | brings G back to 0.40 mS with the smaller follower losses |
+| RCP, RCN | two segments of w=1u l=4.6u each | brings G back to 0.40 mS with the smaller follower losses; drawn as the layout's segments |
 
 ## 6. Small-signal cell
 
