@@ -27,6 +27,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 21. **IM3 at the 15 MHz setting at fast.** im3_15 was -48.8 dBc at fast against -50 dBc. In the filter the third-order products appear at v2 and v3 (-48.4 dBc at v2) and not at v1, and they grow as the cube of v2's swing. In one gm driven with the two tones, X follows the input at -75 dBc while the output current is at -65 dBc, so the products arise in the current path after the core resistor. Replacing the core resistors by ideal ones, removing the latch pull-downs or raising the CMFB sense resistors changed nothing; widening M1, M2, the second cascode or the level-shift capacitor moved the figure by less than 0.5 dB; doubling the core resistor (half the signal current and half G) removed 11 dB. The cell's IM3 depends on where the tuning transistor sits: with the transistor at 88 um the 15 MHz setting moves from VTUNE = 1.61 V to 2.12 V at fast, where the cell gives -68 dBc to -76 dBc instead of -65 dBc. The tuning transistor is now 88 um (44 um before). In the filter im3_15 became -50.5 dBc at fast, -56.5 dBc at tt and -66.2 dBc at slow (im3 bench, one corner each). ripple_30 at fast rose by 0.02 dB, and the tuning range at fast became 4.3 MHz to 54 MHz. The fast corner has 0.5 dB of margin left, and the 60 dBc goal at tt is still missed.
 22. **Windows short at ss devices with low R and C.** make crossings gave window_gm -76 mV, window_gmbuf -101 mV and window_gm_stack -7.6 mV at ss, 3.0 V and res and cap bcs. The replica in bias sets VCMREF with a fixed level-shift current through rppd, so VCMREF rises where rppd is low, and M2 loses its room at the top of the window. Open, and listed in `signoff/pending`. A shift current inverse to the resistor, like VBSH, would remove it.
 23. **Output nodes at ff devices with high R and C.** make crossings gave startup_sink -361 uA at ff, 3.6 V, res and cap wcs and -40 C, on the output nodes only, and function -1.02 dB at 125 C. Not analysed yet, and listed in `signoff/pending`.
+24. **gmbuf's CMFB pair without its dummy.** gmbuf's MCMS drained straight into VSS while MCMR drained into the diode MD, the offset that item 12 removed from gm. MCMS now drains into a dummy of MD with its own degeneration, as in gm. The buffer's output common mode fell by 8 mV to 9 mV (0.256 V to 0.248 V above VCMREF at tt and 3.3 V), from the operating point of one gmbuf schematic with bias at tt, ss with res wcs at -40 C, and ff with res bcs and typical at 125 C.
 
 ## 2. Test-mode cells
 
@@ -64,3 +65,5 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 5. **CMFB margins of 425 to 443 degrees.** The stab bench printed margins of 425 to 443 degrees for the CMFB loops of nodes v1, v2 and v3, and pm_cmfb took its figure from the buffer's loop alone (80.4 degrees). The gm cell's common mode, with its CMFB opened, has a right-half-plane pole: a kicked transient of the opened loop runs to a rail, and the phase of the loop gain climbs from 0 to about +260 degrees at crossover, while the closed loop recovers from a kick in 40 ns with 3 percent undershoot. measure::phase_margin counted the margin from -180 degrees, which gave 180 + 260 degrees. It now takes the number of right-half-plane poles of the opened loop and counts from -180 + 360 degrees for each, and a margin above 180 degrees fails. The gm loops count one. On the schematic at tt the CMFB margins of v1, v2 and v3 became 77.0, 65.6 and 83.4 degrees.
 6. **gmloops' CMFB loop shared with G2.** With G2 wired as a resistor on the same node, as in the filter, the cell's CMFB loop alone had a loop gain below 1 at every frequency, because G2's CMFB also holds the node. G2 is a 4.8 kOhm rppd in the gmloops bench, 1/G at VTUNE = VDD.
 7. **Rows moved on the extraction.** With every gm instance the extraction (whole run of 23 December 2026), ripple_30 rose from 1.18 dB to 1.56 dB at fast and 125 C and is now missed at tt as well (1.06 dB at 27 C), and im3_15 went from -50.5 dBc to -49.7 dBc at fast. The extracted capacitance is close to the estimate at X but about five times the estimate at node A and four times at the outputs (doc/layout.md, section 4), which raises the biquad's Q. A longer lead was tried on the extraction (doc/ripple.md, section 4) and traded the fast end against the slow end as before, so the capacitors and the lead stay as they were. The IM3 change is not analysed yet. Both rows are listed in `signoff/pending`. The typical test-mode ratios moved by -2.2 percent (K15) and -2.8 percent (K30), and `make ktest` remade them from the extraction. Every other row keeps its state.
+8. **Resistor heads lost in the merge.** tools/pex.tcl replaced each chain of resistor segments by one device of the summed length, but the kit's rppd, rhigh and rsil put a contact resistance rz = rzspec/w at each end of each segment, so the merge kept only two heads of every chain. The core resistor simulated 4,797 Ohm against 5,007 Ohm as drawn (4.2 percent low) and the other chains 0.4 to 2.3 percent low, each resistor alone in ngspice at tt and 27 C. One extracted gm with bias gave G = 406.3 uS at VTUNE = VDD (tt, 3.3 V, 1 MHz), 4 percent above the drawn cell. A merged chain of N segments now takes N times the kit's rzspec, which keeps every head in the kit's own model, with its own temperature coefficient and off the sheet-resistance corner (tests/netlist.test checks this at three resistor corners and three temperatures). G became 389.4 uS, the same as the schematic, which now draws the core as the layout's two segments per side. In the tune bench at tt, 27 C and 3.0 V, fc_max fell from 43.8 MHz to 41.4 MHz and fc_min from 4.78 MHz to 4.61 MHz with the heads alone.
+9. **Layout fault caught by a short.** The planted follower-well slip ran its Metal2 tie from the guard ring to the drain strap across the source strap on the same metal, so X and d1 were shorted in all four wells, and LVS failed on the count of nets (60 in the layout against 62) instead of on the wrong well tie. The patch now lifts the tie to Metal3 and drops it onto the drain strap, which shorts nothing, and LVS fails on the body net, with the bodies of M1P and M1N on d1 instead of X.
