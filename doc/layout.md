@@ -27,7 +27,7 @@ Each block has its VDD rail along its top edge and its VSS rail along its bottom
 
 ## 3. Checks
 
-`signoff run signoff/gm.toml` judges the cell. DRC (the kit's KLayout deck) gives no error and LVS (Magic and netgen) matches the schematic `cells/gm.sch`. The run of 23 December 2026 gave gm_loops, the least phase margin of the follower loops and the CMFB loop of one extracted gm loaded as G1 is in the filter, from 76.5 degrees (tt, -40 C) to 79.2 degrees over tt, slow and fast at -40 C, 27 C and 125 C, against at least 55 degrees. signoff does not sign the row off, because the bench also needs the bias cell, which has no layout (`signoff/pending`).
+`signoff run signoff/gm.toml` judges the cell. DRC (the kit's KLayout deck) gives no error and LVS (Magic and netgen) matches the schematic `cells/gm.sch`. Its one row, gm_loops, is the least phase margin of the follower loops and the CMFB loop of one extracted gm loaded as G1 is in the filter. The configuration lists gm alone, because a row of kind analog holds only on extracted netlists. The gmloops bench needs the bias cell, which is not drawn, so it reads bias's schematic netlist (`build/netlist/bias.spice`, made by `make netlists`) itself as a fixture, fails when that file is missing, and says so in its output. The figures of the row are in the README.
 
 The planted layout fault `tests/faults/m1_well_tie.patch` ties the followers' wells to their drains d1 instead of their sources X, through a Metal3 riser that passes over the source strap without touching it. Nothing is shorted, and LVS fails on the body net: the bodies of M1P and M1N sit on d1 in the layout and on X in the schematic.
 
