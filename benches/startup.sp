@@ -10,6 +10,9 @@
 vvdd    VDD  0 dc {vdd}
 vtest   TEST 0 dc 0
 
+* A capacitor on VCM (0 nF to 100 nF) is open in these DC sweeps, so one run
+* covers both ends of its range.
+
 * ----------------------------------------------------------------------------
 * Forcing levels
 * ----------------------------------------------------------------------------
