@@ -28,40 +28,9 @@ lassign [bench::simulate noise "rangmc output noise at the 30 MHz setting" $body
 # Totals and contributors
 # ----------------------------------------------------------------------------
 
-set totals [dict create]
-set handle [open [file join [bench::told DIR] $name.txt]]
-foreach line [split [read $handle] \n] {
-    if {[regexp {^onoise_total(_(.+?))?\s+=\s+(\S+)$} $line -> - generator value]} {
-        if {![string is double -strict $value]} {
-            close $handle
-            return -code error "noise summary: '$line' holds no number"
-        }
-        dict set totals $generator $value
-    }
-}
-close $handle
-if {![dict exists $totals ""]} {
-    return -code error "noise summary of $name has no onoise_total"
-}
-bench::figure vn30_uvrms [expr {1e6 * [dict get $totals ""]}]
-
-# ngspice's own total for a Verilog-A device is wrong, so each device's
-# figure is summed here from its named sources, which are right.
-set power [dict create]
-dict for {generator value} $totals {
-    set parent ""
-    foreach cut [lreverse [regexp -all -indices -inline {[_ ]} $generator]] {
-        set head [string range $generator 0 [lindex $cut 0]-1]
-        if {$head ne "" && [dict exists $totals $head]} {
-            set parent $head
-            break
-        }
-    }
-    if {$parent ne ""} {
-        set sum [expr {[dict exists $power $parent] ? [dict get $power $parent] : 0.0}]
-        dict set power $parent [expr {$sum + $value ** 2}]
-    }
-}
+set summary [measure::noise_summary [file join [bench::told DIR] $name.txt]]
+set total [dict get $summary total]
+bench::figure vn30_uvrms [expr {1e6 * $total}]
 
 # A noise generator's device, as its place under the filter (xg1.xmtune)
 proc place_of {generator} {
@@ -70,21 +39,16 @@ proc place_of {generator} {
     return $place
 }
 
-set devices {}
-dict for {device sum} $power {
-    lappend devices [list $device [expr {sqrt($sum)}]]
-}
-foreach device [lrange [lsort -real -decreasing -index 1 $devices] 0 14] {
-    lassign $device generator value
-    set place [place_of $generator]
-    bench::note [format "noise of %-24s %8.1f uV" $place [expr {1e6 * $value}]]
+set devices [measure::noise_devices [dict get $summary generators]]
+foreach entry [measure::largest $devices 15] {
+    lassign $entry generator value
+    bench::note [format "noise of %-24s %8.1f uV" [place_of $generator] [expr {1e6 * $value}]]
 }
 
 # Shares of the output noise power, each device summed over both halves and
 # over the nine unit cells
-set total [expr {[dict get $totals ""] ** 2}]
 set groups [dict create]
-dict for {device sum} $power {
+dict for {device value} $devices {
     lassign [split [place_of $device] .] instance name
     if {$name eq ""} {
         continue
@@ -92,13 +56,11 @@ dict for {device sum} $power {
     regsub {^xg\w+$} $instance gm instance
     regsub {[pn]$} $name {} name
     set key $instance.$name
-    set previous [expr {[dict exists $groups $key] ? [dict get $groups $key] : 0.0}]
-    dict set groups $key [expr {$previous + $sum}]
+    if {![dict exists $groups $key]} {
+        dict set groups $key 0.0
+    }
+    dict set groups $key [expr {[dict get $groups $key] + 100 * ($value / $total) ** 2}]
 }
-set shares {}
-dict for {group sum} $groups {
-    lappend shares [list $group [expr {100 * $sum / $total}]]
-}
-foreach share [lrange [lsort -real -decreasing -index 1 $shares] 0 14] {
+foreach share [measure::largest $groups 15] {
     bench::note [format "share of %-20s %5.1f percent" {*}$share]
 }

@@ -6,7 +6,8 @@
 namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
         cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
-        tian_loop_gain phase_margin noise_rms bisect spread
+        tian_loop_gain phase_margin noise_rms noise_summary noise_devices \
+        bisect spread largest
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -643,6 +644,97 @@ proc measure::noise_rms {freqs density {f1 ""} {f2 ""}} {
     return [expr {sqrt($sum)}]
 }
 
+# Integrated noise as ngspice prints the noise2 plot ("print all" after a
+# noise analysis with a summary count). Every line must read "name = value".
+# Returns onoise_total as total and the output generators (onoise_total_NAME)
+# by name, in V rms. The kit's PSP models print two sources under one name,
+# so a repeated name is summed in power.
+proc measure::noise_summary {path} {
+    if {![file isfile $path]} {
+        error "measure::noise_summary: no such file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set total ""
+    set generators [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            error "measure::noise_summary: \"$path\" line $lineNumber is not \"name = value\": $line"
+        }
+        if {![is_number $value] || abs(double($value)) == Inf} {
+            error "measure::noise_summary: \"$path\" line $lineNumber holds \"$value\",\
+                which is not a number"
+        }
+        if {$value < 0} {
+            error "measure::noise_summary: \"$path\" line $lineNumber holds a negative noise $value"
+        }
+        if {$name eq "onoise_total"} {
+            if {$total ne ""} {
+                error "measure::noise_summary: \"$path\" repeats onoise_total at line $lineNumber"
+            }
+            set total [expr {double($value)}]
+        } elseif {[regexp {^onoise_total_(.+)$} $name -> generator]} {
+            set power [expr {double($value) ** 2}]
+            if {[dict exists $generators $generator]} {
+                set power [expr {$power + [dict get $generators $generator] ** 2}]
+            }
+            dict set generators $generator [expr {sqrt($power)}]
+        }
+    }
+    if {$total eq ""} {
+        error "measure::noise_summary: \"$path\" has no onoise_total"
+    }
+    return [dict create total $total generators $generators]
+}
+
+# Output noise of each device from its own named sources. A generator
+# belongs to the longest other generator that its name extends by "_" or a
+# space (n.xm1.nsg13_hv_pmos_flicker to n.xm1.nsg13_hv_pmos), and a device
+# is a generator that others belong to. ngspice's own figure for a device is
+# left out, because it is wrong for the kit's Verilog-A devices.
+proc measure::noise_devices {generators} {
+    if {[dict size $generators] == 0} {
+        error "measure::noise_devices: no generators"
+    }
+    set power [dict create]
+    dict for {generator value} $generators {
+        check_number measure::noise_devices $generator $value
+        set parent ""
+        foreach cut [lreverse [regexp -all -indices -inline {[_ ]} $generator]] {
+            set head [string range $generator 0 [lindex $cut 0]-1]
+            if {$head ne "" && [dict exists $generators $head]} {
+                set parent $head
+                break
+            }
+        }
+        if {$parent eq ""} {
+            continue
+        }
+        if {![dict exists $power $parent]} {
+            dict set power $parent 0.0
+        }
+        dict set power $parent [expr {[dict get $power $parent] + double($value) ** 2}]
+    }
+    if {[dict size $power] == 0} {
+        error "measure::noise_devices: no generator belongs to another"
+    }
+    set result [dict create]
+    dict for {device sum} $power {
+        dict set result $device [expr {sqrt($sum)}]
+    }
+    return $result
+}
+
 # ============================================================================
 # Spread of samples
 # ============================================================================
@@ -659,6 +751,30 @@ proc measure::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}]]
+}
+
+# ============================================================================
+# Largest values
+# ============================================================================
+
+# The COUNT largest entries of a dictionary of numbers, largest first, as
+# {name value} pairs. Equal values keep the dictionary's order.
+proc measure::largest {values count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "measure::largest: count must be a positive integer, got \"$count\""
+    }
+    if {[llength $values] % 2 != 0} {
+        error "measure::largest: \"$values\" is not a dictionary"
+    }
+    if {[dict size $values] == 0} {
+        error "measure::largest: no values"
+    }
+    set pairs {}
+    dict for {name value} $values {
+        check_number measure::largest $name $value
+        lappend pairs [list $name $value]
+    }
+    return [lrange [lsort -real -decreasing -index 1 $pairs] 0 [expr {$count - 1}]]
 }
 
 # ============================================================================

@@ -893,6 +893,167 @@ test noise_rms-2.2 {band past the sweep fails} -body {
 } -returnCodes error -match glob -result {*outside the data*}
 
 # ============================================================================
+# noise_summary and noise_devices
+# ============================================================================
+
+# rc_noise.txt: 1k, 1k and 2k in parallel (400 Ohm) on 1 nF at 27 C, from
+# 1 kHz to 10 MHz. The total is 4kTR fp (atan(f2/fp) - atan(f1/fp)) in power,
+# and each resistor's share of it is 400 Ohm over its own value.
+proc rcNoise {share} {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set fp [expr {1.0 / (2.0 * acos(-1.0) * 400.0 * 1e-9)}]
+    expr {sqrt($share * 4.0 * $kt * 400.0 * $fp * (atan(10e6 / $fp) - atan(1e3 / $fp)))}
+}
+set rcSummary [measure::noise_summary [file join $cases rc_noise.txt]]
+
+test noise_summary-1.1 {total of the RC case} -body {
+    dict get $rcSummary total
+} -match relative -result [list [rcNoise 1.0] 5e-3]
+
+test noise_summary-1.2 {output generators only, by name} -body {
+    lsort [dict keys [dict get $rcSummary generators]]
+} -result {r1 r1_1overf r1_thermal r2 r2_1overf r2_thermal r3 r3_1overf r3_thermal}
+
+test noise_summary-1.3 {the 1k and 2k resistors} -body {
+    set generators [dict get $rcSummary generators]
+    list [expr {abs([dict get $generators r1_thermal] / [rcNoise 0.4] - 1.0) < 5e-3}] \
+         [expr {abs([dict get $generators r3_thermal] / [rcNoise 0.2] - 1.0) < 5e-3}]
+} -result {1 1}
+
+test noise_devices-1.1 {devices of the RC case from their sources} -body {
+    set devices [measure::noise_devices [dict get $rcSummary generators]]
+    list [lsort [dict keys $devices]] \
+         [expr {abs([dict get $devices r2] / [rcNoise 0.4] - 1.0) < 5e-3}] \
+         [expr {abs([dict get $devices r3] / [rcNoise 0.2] - 1.0) < 5e-3}]
+} -result {{r1 r2 r3} 1 1}
+
+# A PSP device as the kit prints it: a wrong device total and its flicker
+# source named twice
+proc pspSummary {first second} {
+    return "onoise_total = 6.0e-06
+onoise_total_n.x1.nsg13_hv_pmos = 9.0e-05
+onoise_total_n.x1.nsg13_hv_pmos_flicker = $first
+onoise_total_n.x1.nsg13_hv_pmos_flicker = $second
+onoise_total_n.x1.nsg13_hv_pmos_idid = 1.2e-05
+onoise_total_r.x2.rppd.nr1 = 3.0e-04
+onoise_total_r.x2.rppd.nr1_body thermal noise = 2.0e-06
+"
+}
+
+test noise_summary-1.4 {a repeated name is summed in power, in both orders} -body {
+    set first [measure::noise_summary [writeFile psp1.txt [pspSummary 3.0e-06 4.0e-06]]]
+    set second [measure::noise_summary [writeFile psp2.txt [pspSummary 4.0e-06 3.0e-06]]]
+    list [format %.6g [dict get $first generators n.x1.nsg13_hv_pmos_flicker]] \
+         [format %.6g [dict get $second generators n.x1.nsg13_hv_pmos_flicker]]
+} -result {5e-06 5e-06}
+
+test noise_summary-1.5 {a zero before or after a value leaves it} -body {
+    set first [measure::noise_summary [writeFile psp3.txt [pspSummary 0.0e+00 3.0e-06]]]
+    set second [measure::noise_summary [writeFile psp4.txt [pspSummary 3.0e-06 0.0e+00]]]
+    list [format %.6g [dict get $first generators n.x1.nsg13_hv_pmos_flicker]] \
+         [format %.6g [dict get $second generators n.x1.nsg13_hv_pmos_flicker]]
+} -result {3e-06 3e-06}
+
+test noise_devices-1.2 {a device's sources, not its printed total} -body {
+    set summary [measure::noise_summary [writeFile psp5.txt [pspSummary 3.0e-06 4.0e-06]]]
+    set devices [measure::noise_devices [dict get $summary generators]]
+    list [format %.6g [dict get $devices n.x1.nsg13_hv_pmos]] \
+         [format %.6g [dict get $devices r.x2.rppd.nr1]]
+} -result {1.3e-05 2e-06}
+
+test noise_devices-1.3 {a source belongs to the longest name that it extends} -body {
+    set devices [measure::noise_devices {x 1.0 x_y 2.0 x_y_z 3e-6}]
+    list [format %.6g [dict get $devices x_y]] [format %.6g [dict get $devices x]]
+} -result {3e-06 2}
+
+test noise_summary-2.1 {missing file fails} -body {
+    measure::noise_summary [file join $scratch no_such_noise.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test noise_summary-2.2 {no total fails} -body {
+    measure::noise_summary [writeFile nototal.txt "onoise_total_r1 = 1.0e-06\n"]
+} -returnCodes error -match glob -result {*no onoise_total*}
+
+test noise_summary-2.3 {empty file fails} -body {
+    measure::noise_summary [writeFile emptynoise.txt ""]
+} -returnCodes error -match glob -result {*no onoise_total*}
+
+test noise_summary-2.4 {garbled value fails} -body {
+    measure::noise_summary [writeFile garblednoise.txt "onoise_total = 2.0e-06x\n"]
+} -returnCodes error -match glob -result {*"2.0e-06x"*not a number*}
+
+test noise_summary-2.5 {nan fails} -body {
+    measure::noise_summary [writeFile nannoise.txt "onoise_total = 2.0e-06\nonoise_total_r1 = nan\n"]
+} -returnCodes error -match glob -result {*"nan"*not a number*}
+
+test noise_summary-2.6 {line without a value fails} -body {
+    measure::noise_summary [writeFile novalue.txt "onoise_total = 2.0e-06\nonoise_total_r1\n"]
+} -returnCodes error -match glob -result {*line 2 is not "name = value"*}
+
+test noise_summary-2.7 {the RC case cut in the middle of a name fails} -body {
+    set channel [open [file join $cases rc_noise.txt] r]
+    set text [read $channel]
+    close $channel
+    measure::noise_summary [writeFile cutnoise.txt [string range $text 0 end-25]]
+} -returnCodes error -match glob -result {*line 20 is not "name = value"*}
+
+test noise_summary-2.8 {negative noise fails} -body {
+    measure::noise_summary [writeFile negative.txt "onoise_total = -2.0e-06\n"]
+} -returnCodes error -match glob -result {*negative noise*}
+
+test noise_summary-2.9 {a second total fails} -body {
+    measure::noise_summary [writeFile twototals.txt "onoise_total = 2.0e-06\nonoise_total = 3.0e-06\n"]
+} -returnCodes error -match glob -result {*repeats onoise_total*}
+
+test noise_devices-2.1 {no generators fail} -body {
+    measure::noise_devices {}
+} -returnCodes error -match glob -result {*no generators*}
+
+test noise_devices-2.2 {generators that belong to none fail} -body {
+    measure::noise_devices {r1 1e-6 r2 2e-6}
+} -returnCodes error -match glob -result {*no generator belongs to another*}
+
+test noise_devices-2.3 {garbled value fails} -body {
+    measure::noise_devices {r1 1e-6 r1_thermal 1e-6x}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ============================================================================
+# largest
+# ============================================================================
+
+test largest-1.1 {two largest, listed in rising order} -body {
+    measure::largest {a 1.0 c 2.0 b 3.0} 2
+} -result {{b 3.0} {c 2.0}}
+
+test largest-1.2 {two largest, listed in falling order} -body {
+    measure::largest {b 3.0 c 2.0 a 1.0} 2
+} -result {{b 3.0} {c 2.0}}
+
+test largest-1.3 {largest of negative values is the one nearest zero} -body {
+    list [measure::largest {a -5.0 b -1.0} 1] [measure::largest {b -1.0 a -5.0} 1]
+} -result {{{b -1.0}} {{b -1.0}}}
+
+test largest-1.4 {a count above the size gives every entry} -body {
+    measure::largest {a 1e-6 b 2e-7} 15
+} -result {{a 1e-6} {b 2e-7}}
+
+test largest-2.1 {garbled value fails} -body {
+    measure::largest {a 1.0 b nan} 1
+} -returnCodes error -match glob -result {*"nan"*not a number*}
+
+test largest-2.2 {no values fail} -body {
+    measure::largest {} 1
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-2.3 {a list that is not a dictionary fails} -body {
+    measure::largest {a 1.0 b} 1
+} -returnCodes error -match glob -result {*not a dictionary*}
+
+test largest-2.4 {a count of zero fails} -body {
+    measure::largest {a 1.0} 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+# ============================================================================
 # bisect
 # ============================================================================
 
