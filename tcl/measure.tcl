@@ -7,7 +7,7 @@ namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
         cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
         tian_loop_gain phase_margin noise_rms noise_summary noise_devices \
-        bisect spread largest
+        bisect spread largest printed_figures
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -775,6 +775,45 @@ proc measure::largest {values count} {
         lappend pairs [list $name $value]
     }
     return [lrange [lsort -real -decreasing -index 1 $pairs] 0 [expr {$count - 1}]]
+}
+
+# ============================================================================
+# Figures printed by signoff
+# ============================================================================
+
+# The figures NAMES of one run from the line "BENCH CORNER: name=value, ..."
+# that signoff sim prints for it. The line must be there once, and each
+# name once on it as a number. Returns a dictionary.
+proc measure::printed_figures {text bench corner names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string first "$bench $corner: " $line] == 0} {
+            lappend found [string range $line [string length "$bench $corner: "] end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "measure::printed_figures: [llength $found] lines of $bench at $corner, not 1"
+    }
+
+    set fields [dict create]
+    foreach field [split [lindex $found 0] ,] {
+        if {![regexp {^\s*([^\s=]+)=(\S+)\s*$} $field -> name value]} {
+            error "measure::printed_figures: \"[string trim $field]\" is not name=value"
+        }
+        if {[dict exists $fields $name]} {
+            error "measure::printed_figures: $name is printed twice"
+        }
+        dict set fields $name $value
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $fields $name]} {
+            error "measure::printed_figures: $bench at $corner printed no $name"
+        }
+        check_number measure::printed_figures $name [dict get $fields $name]
+        dict set result $name [dict get $fields $name]
+    }
+    return $result
 }
 
 # ============================================================================

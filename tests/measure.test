@@ -1054,6 +1054,47 @@ test largest-2.4 {a count of zero fails} -body {
 } -returnCodes error -match glob -result {*positive integer*}
 
 # ============================================================================
+# printed_figures
+# ============================================================================
+
+set printed {testmode slow: vtune15_v=1.9, k15=0.86, k30=0.80
+testmode tt temp=125: vtune15_v=1.7, k15=0.84, k30=0.78
+testmode tt: vtune15_v=1.61, fc15_mhz=15.002, k30=0.79268, v3_peak15_mv=181.2, k15=0.8519
+row test_k15_typical, met on the schematic: 0.0002 % (at least -0.5, at most 0.5) at tt}
+
+test printed_figures-1.1 {the typical line among others} -body {
+    measure::printed_figures $printed testmode tt {k15 k30}
+} -result {k15 0.8519 k30 0.79268}
+
+test printed_figures-1.2 {names in the other order} -body {
+    measure::printed_figures $printed testmode tt {k30 k15}
+} -result {k30 0.79268 k15 0.8519}
+
+test printed_figures-1.3 {another corner's line} -body {
+    measure::printed_figures $printed testmode slow {k15}
+} -result {k15 0.86}
+
+test printed_figures-2.1 {missing figure fails} -body {
+    measure::printed_figures [string map {k30= k3= } $printed] testmode tt {k15 k30}
+} -returnCodes error -match glob -result {*printed no k30*}
+
+test printed_figures-2.2 {garbled figure fails} -body {
+    measure::printed_figures [string map {k15=0.8519 k15=0.85x9} $printed] testmode tt {k15 k30}
+} -returnCodes error -match glob -result {*"0.85x9"*not a number*}
+
+test printed_figures-2.3 {no line of the bench fails} -body {
+    measure::printed_figures $printed ac tt {k15}
+} -returnCodes error -match glob -result {*0 lines of ac at tt*}
+
+test printed_figures-2.4 {two lines of one run fail} -body {
+    measure::printed_figures "$printed\ntestmode tt: k15=0.9, k30=0.8" testmode tt {k15}
+} -returnCodes error -match glob -result {*2 lines of testmode at tt*}
+
+test printed_figures-2.5 {a field without a value fails} -body {
+    measure::printed_figures "testmode tt: k15=0.85, k30 0.79" testmode tt {k15}
+} -returnCodes error -match glob -result {*"k30 0.79" is not name=value*}
+
+# ============================================================================
 # bisect
 # ============================================================================
 

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spice.tcl]
 
 lassign $argv config samples output reuse
 if {$config eq "" || ![string is integer -strict $samples] || $samples < 2 || $output eq ""
@@ -34,10 +35,11 @@ foreach folder $folders {
     set handle [open [file join $folder command.log]]
     set log [read $handle]
     close $handle
+    set values [spice::values $log]
     set entry [list [lindex [split [file tail $folder] _] end]]
     foreach name {k15 k30 k15_dev_pct k30_dev_pct} {
-        if {[regexp -line "^$name = (\\S+)\$" $log -> value] && [string is double -strict $value]} {
-            lappend entry $value
+        if {[dict exists $values $name]} {
+            lappend entry [dict get $values $name]
         } else {
             lappend entry "no value"
         }

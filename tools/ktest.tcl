@@ -3,6 +3,8 @@
 # Writes the typical test-mode ratios K15 and K30
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+
 lassign $argv config output
 if {$config eq "" || $output eq ""} {
     puts stderr "usage: tclsh tools/ktest.tcl CONFIG OUTPUT"
@@ -12,13 +14,9 @@ if {$config eq "" || $output eq ""} {
 # signoff sim exits non-zero while any row of the bench fails, the K rows
 # among them before this file exists, so its status is not used here.
 catch {exec signoff sim $config testmode --corner tt 2>@1} text
-set values {}
-foreach name {k15 k30} {
-    if {![regexp "(?:^|\[ ,:\])$name=(\[-+0-9.eE\]+)(?:,|\$|\\s)" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "the typical testmode run printed no $name:\n$text"
-        exit 1
-    }
-    lappend values $name $value
+if {[catch {measure::printed_figures $text testmode tt {k15 k30}} values]} {
+    puts stderr "$values\n$text"
+    exit 1
 }
 
 set handle [open $output w]
