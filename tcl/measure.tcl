@@ -5,9 +5,9 @@
 
 namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
-        cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
-        tian_loop_gain phase_margin noise_rms noise_summary noise_devices \
-        bisect spread largest printed_figures
+        cutoff ripple attenuation tone tone_residual im3_dbc edge_frequency \
+        peak_swing mean tian_loop_gain phase_margin noise_rms noise_summary \
+        noise_devices bisect spread largest printed_figures
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -370,22 +370,54 @@ proc measure::attenuation {freqs gains fc ratio} {
 # whole periods of every tone, so it is refused unless it holds whole periods
 # of this one.
 proc measure::tone {times values freq t0 t1} {
+    lassign [tone_grid measure::tone $times $values $freq $t0 $t1] grid samples
+    return [dft $grid $samples $freq $t0 $t1]
+}
+
+# The tone as measure::tone gives it, with the mean and the residual: the rms
+# of what is left once the mean and the fitted sine are taken away, over the
+# rms of that sine. A window of whole periods keeps the three apart.
+proc measure::tone_residual {times values freq t0 t1} {
     variable pi
-    check_pair measure::tone $times $values
-    check_number measure::tone frequency $freq
-    check_positive measure::tone frequency $freq
-    check_window measure::tone $times $t0 $t1
+    lassign [tone_grid measure::tone_residual $times $values $freq $t0 $t1] grid samples
+    set result [dft $grid $samples $freq $t0 $t1]
+    set amplitude [dict get $result amplitude]
+    set largest [tcl::mathfunc::max {*}[lmap v $grid {expr {abs($v)}}]]
+    if {$amplitude <= 1e-9 * $largest} {
+        error "measure::tone_residual: no tone at $freq Hz"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$grid] / double($samples)}]
+    set phase [expr {[dict get $result phase] * $pi / 180.0}]
+    set step [expr {(double($t1) - $t0) / $samples}]
+    set sum 0.0
+    set k 0
+    foreach v $grid {
+        set t [expr {$t0 + $k * $step}]
+        set left [expr {$v - $mean - $amplitude * cos(2.0 * $pi * $freq * $t + $phase)}]
+        set sum [expr {$sum + $left * $left}]
+        incr k
+    }
+    set residual [expr {sqrt($sum / $samples) / ($amplitude / sqrt(2.0))}]
+    return [dict merge $result [dict create mean $mean residual $residual]]
+}
+
+# Checks a tone window and returns the signal on a uniform grid over
+# [t0, t1), with its number of samples
+proc measure::tone_grid {caller times values freq t0 t1} {
+    check_pair $caller $times $values
+    check_number $caller frequency $freq
+    check_positive $caller frequency $freq
+    check_window $caller $times $t0 $t1
 
     set span [expr {double($t1) - $t0}]
     set cycles [expr {$freq * $span}]
     if {$cycles < 2.0} {
-        error "measure::tone: the window holds [format %.4g $cycles] periods of $freq Hz, fewer than 2"
+        error "$caller: the window holds [format %.4g $cycles] periods of $freq Hz, fewer than 2"
     }
     if {abs($cycles - round($cycles)) > 1e-6 * $cycles} {
-        error "measure::tone: the window holds [format %.8g $cycles] periods of $freq Hz, not a whole number"
+        error "$caller: the window holds [format %.8g $cycles] periods of $freq Hz, not a whole number"
     }
 
-    # Grid
     set inside 0
     foreach t $times {
         if {$t >= $t0 && $t <= $t1} {
@@ -395,9 +427,7 @@ proc measure::tone {times values freq t0 t1} {
     set samples [expr {max(2 * $inside, 64 * int(ceil($cycles)), 1024)}]
     set step [expr {$span / $samples}]
 
-    # Sum
-    set real 0.0
-    set imaginary 0.0
+    set grid {}
     set i [segment $times $t0]
     set last [expr {[llength $times] - 2}]
     for {set k 0} {$k < $samples} {incr k} {
@@ -409,10 +439,22 @@ proc measure::tone {times values freq t0 t1} {
         set tb [lindex $times $i+1]
         set va [lindex $values $i]
         set vb [lindex $values $i+1]
-        set v [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
-        set angle [expr {2.0 * $pi * $freq * $t}]
+        lappend grid [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+    }
+    return [list $grid $samples]
+}
+
+proc measure::dft {grid samples freq t0 t1} {
+    variable pi
+    set step [expr {(double($t1) - $t0) / $samples}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach v $grid {
+        set angle [expr {2.0 * $pi * $freq * ($t0 + $k * $step)}]
         set real [expr {$real + $v * cos($angle)}]
         set imaginary [expr {$imaginary - $v * sin($angle)}]
+        incr k
     }
     set amplitude [expr {2.0 * hypot($real, $imaginary) / $samples}]
     set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
@@ -465,6 +507,29 @@ proc measure::peak_swing {times values t0 t1} {
         }
     }
     return $peak
+}
+
+# Time average over [t0, t1] by the trapezoidal rule, with the end points
+# interpolated
+proc measure::mean {times values t0 t1} {
+    check_pair measure::mean $times $values
+    check_window measure::mean $times $t0 $t1
+    set xs [list $t0]
+    set ys [list [linear $times $values $t0]]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    lappend xs $t1
+    lappend ys [linear $times $values $t1]
+    set sum 0.0
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] \
+            ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
+    }
+    return [expr {$sum / (double($t1) - $t0)}]
 }
 
 # ============================================================================
