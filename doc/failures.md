@@ -48,12 +48,16 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
+10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm.
+
 ## 4. Measurement procedures
 
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.
 2. **Silent missing vector.** `print v(missing)` only warns in ngspice 45, so a figure can vanish. That warning is an error in the ngspice runner.
 3. **Wrong kit picked up.** With the kit's start-up file and PDK left at another kit, ngspice cannot load the device libraries. PDK is set to ihp-sg13g2, and such a run fails.
 4. **K spread read the wrong log.** tools/kspread.tcl looked for run.log in each sample folder, but a command bench writes its figures to command.log, so the first make kspread ran the ten samples and then stopped. The tool now reads command.log, and `--reuse` reads the sample folders of that run again without running them.
+5. **Repeated noise generator names.** The kit's PSP models print their flicker source twice under one name, the first time as zero. The noise bench kept the last value of a name, which was right only because the zero came first. measure::noise_summary sums a repeated name in power, and is tested with the repeats in both orders.
+6. **Gain from peak-to-peak values.** The function bench took its gain from the peak-to-peak output and input, so an oscillation riding on a weak 2 MHz tone could pass. The gain is now a single-bin DFT over four whole periods, and the rms of what the fitted sine leaves is printed beside it and bounded by the row function_residual.
 
 ## 5. Drawn gm
 

@@ -77,3 +77,21 @@ The figures below are from the schematic, `signoff sim signoff/rangmc.toml start
 The least sink is 120 uA on v1 and v3 at slow and -40 C, against the row's 20 uA. The largest pull-down current is 9.6e-6 uA at slow and 125 C, against 1 uA. The same bench on the earlier pull-downs (gate on d1, first cells) gave -128 uA on v1 and -743 uA on the output at ss and -40 C, and 12.8 uA of pull-down current at ff and 125 C.
 
 The function bench starts from the supply ramp and takes both inputs to VDD and back. Its gain is judged by the row function at every corner, and its figures are in the README's results table.
+
+## 5. Supply ramp
+
+The function, power and offset benches, and the anchor from which every command bench takes its nodesets, start from a supply ramp of 0 V to VDD in 1 us. The harness scales VTUNE and IREF by V(VDD), so both rise with the ramp and stand at their set values once it ends. VCM sinks its 20 uA through a mirror of kit nMOS, whose current falls to zero with the pin's voltage, and TEST is driven through 1 kOhm. With 100 nF on VCM the pin charges at about 6 mV/us, so VCM and the inputs stay near ground for about 0.2 ms after power-up. The function bench runs that case to 3.5 us, and the row function_vcm_load holds the node common modes to VCMREF while the inputs are still low.
+
+Before this harness, IREF was an ideal 50 uA and VTUNE an ideal source, both at full value from t = 0, and VCM had an ideal 20 uA sink. The anchor at tt, -40 C and 3.0 V (extracted gm, commit 63b28ac) gave the node voltages below.
+
+| Time (us) | VDD (V) | IREF (V) | VCM (V) | v1p (V) | Event |
+|---|---|---|---|---|---|
+| 0.1 | 0.32 | 1.342 | -0.447 | 0.01 | IREF set, VCM and both inputs pulled below ground |
+| 1.0 | 3.00 | 1.342 | 1.028 | 0.00 | end of the ramp, filter nodes still low |
+| 1.25 | 3.00 | 1.342 | 1.05 | 1.94 | nodes overshoot to VCMREF + 0.90 V |
+| 1.3 to 1.45 | 3.00 | 1.342 | 1.01 to 1.05 | 1.90 to 1.35 | nodes pulled back, time steps down to 0.13 ns |
+| 3.0 | 3.00 | 1.342 | 1.037 | 1.058 | settling, 17 mV above VCMREF |
+
+The anchor had stopped with "timestep too small" at node iref at 1.33 us on two slightly changed netlists, which is inside the recovery of the filter nodes, the fastest event of the run. IREF moved by less than 20 uV through it, so the bias was not stalled. The node in ngspice's message does not locate the fault: the convergence test stops at the first node of the circuit's list whose update exceeds its tolerance, and IREF is the first node of every whole-filter deck, because the bias cell's first device (MIR) has its gate and drain on it. IREF is also held only by the ideal source and that one diode.
+
+The stall did not recur on the committed netlist, nor in 22 runs of the anchor with small changes: the wire loads of v1, v2 and v3 5 fF up or down, the output wires at 10 fF, C1 and Ca 11 percent smaller, the lead at 65 um, the core resistor 4 percent longer or split into four, the extraction with the resistors' contact heads kept, VDD at 3.6 V, VTUNE at 1.4 V and 1.6 V, ramps of 0.9 us and 1.1 us, a 1 ns print step, largest steps of 5 ns, 8 ns and 12 ns, a 1e12 Ohm shunt on every node (alone and with VTUNE at 1.8 V), and 3 or 5 Newton iterations a step. With the present harness VCM in the same anchor never falls below ground (it is 0.03 V or more after 60 ns), IREF rises with VDD (0.82 V at 0.1 us), the sink draws 20.2 uA once VDD has settled, and the nodes overshoot to 1.93 V at 1.41 us and come within 21 mV of VCMREF by 3 us. The fast recovery remains, so the change removes the ideal sources' jumps and the negative VCM, but it cannot be shown to remove a stall that did not recur. The tune bench gave the same cutoffs as before at tt at every temperature and supply.
