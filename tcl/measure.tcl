@@ -5,8 +5,9 @@
 
 namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
-        cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
-        tian_loop_gain phase_margin noise_rms bisect spread
+        cutoff ripple attenuation tone tone_residual im3_dbc edge_frequency \
+        peak_swing mean tian_loop_gain phase_margin noise_rms noise_summary \
+        noise_devices bisect spread largest printed_figures
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -369,22 +370,54 @@ proc measure::attenuation {freqs gains fc ratio} {
 # whole periods of every tone, so it is refused unless it holds whole periods
 # of this one.
 proc measure::tone {times values freq t0 t1} {
+    lassign [tone_grid measure::tone $times $values $freq $t0 $t1] grid samples
+    return [dft $grid $samples $freq $t0 $t1]
+}
+
+# The tone as measure::tone gives it, with the mean and the residual: the rms
+# of what is left once the mean and the fitted sine are taken away, over the
+# rms of that sine. A window of whole periods keeps the three apart.
+proc measure::tone_residual {times values freq t0 t1} {
     variable pi
-    check_pair measure::tone $times $values
-    check_number measure::tone frequency $freq
-    check_positive measure::tone frequency $freq
-    check_window measure::tone $times $t0 $t1
+    lassign [tone_grid measure::tone_residual $times $values $freq $t0 $t1] grid samples
+    set result [dft $grid $samples $freq $t0 $t1]
+    set amplitude [dict get $result amplitude]
+    set largest [tcl::mathfunc::max {*}[lmap v $grid {expr {abs($v)}}]]
+    if {$amplitude <= 1e-9 * $largest} {
+        error "measure::tone_residual: no tone at $freq Hz"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$grid] / double($samples)}]
+    set phase [expr {[dict get $result phase] * $pi / 180.0}]
+    set step [expr {(double($t1) - $t0) / $samples}]
+    set sum 0.0
+    set k 0
+    foreach v $grid {
+        set t [expr {$t0 + $k * $step}]
+        set left [expr {$v - $mean - $amplitude * cos(2.0 * $pi * $freq * $t + $phase)}]
+        set sum [expr {$sum + $left * $left}]
+        incr k
+    }
+    set residual [expr {sqrt($sum / $samples) / ($amplitude / sqrt(2.0))}]
+    return [dict merge $result [dict create mean $mean residual $residual]]
+}
+
+# Checks a tone window and returns the signal on a uniform grid over
+# [t0, t1), with its number of samples
+proc measure::tone_grid {caller times values freq t0 t1} {
+    check_pair $caller $times $values
+    check_number $caller frequency $freq
+    check_positive $caller frequency $freq
+    check_window $caller $times $t0 $t1
 
     set span [expr {double($t1) - $t0}]
     set cycles [expr {$freq * $span}]
     if {$cycles < 2.0} {
-        error "measure::tone: the window holds [format %.4g $cycles] periods of $freq Hz, fewer than 2"
+        error "$caller: the window holds [format %.4g $cycles] periods of $freq Hz, fewer than 2"
     }
     if {abs($cycles - round($cycles)) > 1e-6 * $cycles} {
-        error "measure::tone: the window holds [format %.8g $cycles] periods of $freq Hz, not a whole number"
+        error "$caller: the window holds [format %.8g $cycles] periods of $freq Hz, not a whole number"
     }
 
-    # Grid
     set inside 0
     foreach t $times {
         if {$t >= $t0 && $t <= $t1} {
@@ -394,9 +427,7 @@ proc measure::tone {times values freq t0 t1} {
     set samples [expr {max(2 * $inside, 64 * int(ceil($cycles)), 1024)}]
     set step [expr {$span / $samples}]
 
-    # Sum
-    set real 0.0
-    set imaginary 0.0
+    set grid {}
     set i [segment $times $t0]
     set last [expr {[llength $times] - 2}]
     for {set k 0} {$k < $samples} {incr k} {
@@ -408,10 +439,22 @@ proc measure::tone {times values freq t0 t1} {
         set tb [lindex $times $i+1]
         set va [lindex $values $i]
         set vb [lindex $values $i+1]
-        set v [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
-        set angle [expr {2.0 * $pi * $freq * $t}]
+        lappend grid [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+    }
+    return [list $grid $samples]
+}
+
+proc measure::dft {grid samples freq t0 t1} {
+    variable pi
+    set step [expr {(double($t1) - $t0) / $samples}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach v $grid {
+        set angle [expr {2.0 * $pi * $freq * ($t0 + $k * $step)}]
         set real [expr {$real + $v * cos($angle)}]
         set imaginary [expr {$imaginary - $v * sin($angle)}]
+        incr k
     }
     set amplitude [expr {2.0 * hypot($real, $imaginary) / $samples}]
     set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
@@ -464,6 +507,29 @@ proc measure::peak_swing {times values t0 t1} {
         }
     }
     return $peak
+}
+
+# Time average over [t0, t1] by the trapezoidal rule, with the end points
+# interpolated
+proc measure::mean {times values t0 t1} {
+    check_pair measure::mean $times $values
+    check_window measure::mean $times $t0 $t1
+    set xs [list $t0]
+    set ys [list [linear $times $values $t0]]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            lappend xs $t
+            lappend ys $v
+        }
+    }
+    lappend xs $t1
+    lappend ys [linear $times $values $t1]
+    set sum 0.0
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] \
+            ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
+    }
+    return [expr {$sum / (double($t1) - $t0)}]
 }
 
 # ============================================================================
@@ -643,6 +709,97 @@ proc measure::noise_rms {freqs density {f1 ""} {f2 ""}} {
     return [expr {sqrt($sum)}]
 }
 
+# Integrated noise as ngspice prints the noise2 plot ("print all" after a
+# noise analysis with a summary count). Every line must read "name = value".
+# Returns onoise_total as total and the output generators (onoise_total_NAME)
+# by name, in V rms. The kit's PSP models print two sources under one name,
+# so a repeated name is summed in power.
+proc measure::noise_summary {path} {
+    if {![file isfile $path]} {
+        error "measure::noise_summary: no such file \"$path\""
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set total ""
+    set generators [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S.*?)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            error "measure::noise_summary: \"$path\" line $lineNumber is not \"name = value\": $line"
+        }
+        if {![is_number $value] || abs(double($value)) == Inf} {
+            error "measure::noise_summary: \"$path\" line $lineNumber holds \"$value\",\
+                which is not a number"
+        }
+        if {$value < 0} {
+            error "measure::noise_summary: \"$path\" line $lineNumber holds a negative noise $value"
+        }
+        if {$name eq "onoise_total"} {
+            if {$total ne ""} {
+                error "measure::noise_summary: \"$path\" repeats onoise_total at line $lineNumber"
+            }
+            set total [expr {double($value)}]
+        } elseif {[regexp {^onoise_total_(.+)$} $name -> generator]} {
+            set power [expr {double($value) ** 2}]
+            if {[dict exists $generators $generator]} {
+                set power [expr {$power + [dict get $generators $generator] ** 2}]
+            }
+            dict set generators $generator [expr {sqrt($power)}]
+        }
+    }
+    if {$total eq ""} {
+        error "measure::noise_summary: \"$path\" has no onoise_total"
+    }
+    return [dict create total $total generators $generators]
+}
+
+# Output noise of each device from its own named sources. A generator
+# belongs to the longest other generator that its name extends by "_" or a
+# space (n.xm1.nsg13_hv_pmos_flicker to n.xm1.nsg13_hv_pmos), and a device
+# is a generator that others belong to. ngspice's own figure for a device is
+# left out, because it is wrong for the kit's Verilog-A devices.
+proc measure::noise_devices {generators} {
+    if {[dict size $generators] == 0} {
+        error "measure::noise_devices: no generators"
+    }
+    set power [dict create]
+    dict for {generator value} $generators {
+        check_number measure::noise_devices $generator $value
+        set parent ""
+        foreach cut [lreverse [regexp -all -indices -inline {[_ ]} $generator]] {
+            set head [string range $generator 0 [lindex $cut 0]-1]
+            if {$head ne "" && [dict exists $generators $head]} {
+                set parent $head
+                break
+            }
+        }
+        if {$parent eq ""} {
+            continue
+        }
+        if {![dict exists $power $parent]} {
+            dict set power $parent 0.0
+        }
+        dict set power $parent [expr {[dict get $power $parent] + double($value) ** 2}]
+    }
+    if {[dict size $power] == 0} {
+        error "measure::noise_devices: no generator belongs to another"
+    }
+    set result [dict create]
+    dict for {device sum} $power {
+        dict set result $device [expr {sqrt($sum)}]
+    }
+    return $result
+}
+
 # ============================================================================
 # Spread of samples
 # ============================================================================
@@ -659,6 +816,69 @@ proc measure::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}]]
+}
+
+# ============================================================================
+# Largest values
+# ============================================================================
+
+# The COUNT largest entries of a dictionary of numbers, largest first, as
+# {name value} pairs. Equal values keep the dictionary's order.
+proc measure::largest {values count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "measure::largest: count must be a positive integer, got \"$count\""
+    }
+    if {[llength $values] % 2 != 0} {
+        error "measure::largest: \"$values\" is not a dictionary"
+    }
+    if {[dict size $values] == 0} {
+        error "measure::largest: no values"
+    }
+    set pairs {}
+    dict for {name value} $values {
+        check_number measure::largest $name $value
+        lappend pairs [list $name $value]
+    }
+    return [lrange [lsort -real -decreasing -index 1 $pairs] 0 [expr {$count - 1}]]
+}
+
+# ============================================================================
+# Figures printed by signoff
+# ============================================================================
+
+# The figures NAMES of one run from the line "BENCH CORNER: name=value, ..."
+# that signoff sim prints for it. The line must be there once, and each
+# name once on it as a number. Returns a dictionary.
+proc measure::printed_figures {text bench corner names} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string first "$bench $corner: " $line] == 0} {
+            lappend found [string range $line [string length "$bench $corner: "] end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "measure::printed_figures: [llength $found] lines of $bench at $corner, not 1"
+    }
+
+    set fields [dict create]
+    foreach field [split [lindex $found 0] ,] {
+        if {![regexp {^\s*([^\s=]+)=(\S+)\s*$} $field -> name value]} {
+            error "measure::printed_figures: \"[string trim $field]\" is not name=value"
+        }
+        if {[dict exists $fields $name]} {
+            error "measure::printed_figures: $name is printed twice"
+        }
+        dict set fields $name $value
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $fields $name]} {
+            error "measure::printed_figures: $bench at $corner printed no $name"
+        }
+        check_number measure::printed_figures $name [dict get $fields $name]
+        dict set result $name [dict get $fields $name]
+    }
+    return $result
 }
 
 # ============================================================================
