@@ -37,24 +37,25 @@ xg6b    VDD VSS v3p  v3n  v2n  v2p  VTUNE vcmref vbp vbn vcp vbsh gm
 * ----------------------------------------------------------------------------
 * Node capacitors
 * ----------------------------------------------------------------------------
-* Per side, C1 = Ca = 1.8636 G/wc and Cb = 2.5594 G/wc for a 42 MHz cutoff at
-* alpha = 1 with G = 400 uS, less the cells' own capacitance (about 0.1 pF
-* more per gm output than in the first cells) and the wires. The biquad's Q
-* is set low and its capacitors sit on about 0.3 kOhm of rsil, whose lead
-* offsets the cells' excess phase (2.4 degrees in G at 30 MHz at ss and -40 C,
-* 5.5 degrees at ff and 125 C). rsil is used because its resistance rises with
-* temperature as the cells' lag does. The values were found by AC runs at tt,
-* slow and fast.
-xc1p    v1p VSS cap_cmim w=37.1u l=37.1u
-xc1n    v1n VSS cap_cmim w=37.1u l=37.1u
-xcap    v2p cap cap_cmim w=23.5u l=23.5u
-xcan    v2n can cap_cmim w=23.5u l=23.5u
+* Per side, C1 = Ca = 1.8636 G/wc and Cb = 2.5594 G/wc in all, cells and
+* wires included. Besides its MIM, v1 carries about 0.69 pF of the extracted
+* cells and wires per side and v2 about 2.1 pF, five cell outputs among it,
+* as found from the shift of the real pole and of the biquad's w0 with the
+* MIM size in AC runs at tt and 27 C. The biquad's capacitors sit on about
+* 0.5 kOhm of rsil, whose lead offsets the cells' excess phase; rsil is used
+* because its resistance rises with temperature as the cells' lag does. C1,
+* Ca and the lead length were chosen together for the least worst ripple
+* over the corners, temperatures and both settings (doc/ripple.md).
+xc1p    v1p VSS cap_cmim w=38.8u l=38.8u
+xc1n    v1n VSS cap_cmim w=38.8u l=38.8u
+xcap    v2p cap cap_cmim w=28.0u l=28.0u
+xcan    v2n can cap_cmim w=28.0u l=28.0u
 xcbp    v3p cbp cap_cmim w=44.6u l=44.6u
 xcbn    v3n cbn cap_cmim w=44.6u l=44.6u
-xrsap   cap VSS VSS rsil w=1u l=45u b=0 m=1
-xrsan   can VSS VSS rsil w=1u l=45u b=0 m=1
-xrsbp   cbp VSS VSS rsil w=1u l=45u b=0 m=1
-xrsbn   cbn VSS VSS rsil w=1u l=45u b=0 m=1
+xrsap   cap VSS VSS rsil w=1u l=72u b=0 m=1
+xrsan   can VSS VSS rsil w=1u l=72u b=0 m=1
+xrsbp   cbp VSS VSS rsil w=1u l=72u b=0 m=1
+xrsbn   cbn VSS VSS rsil w=1u l=72u b=0 m=1
 
 * ----------------------------------------------------------------------------
 * Wire loads between cells
