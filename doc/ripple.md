@@ -42,3 +42,29 @@ With every gm instance the extraction (doc/layout.md), node A carries about 108 
 | 4c | rsil 80 um | 0.82 dB | 0.72 dB | not run | not run |
 
 By interpolation the fast corner needs about 75 um of lead for ripple_30, while the slow corner is already at its limit for ripple_15 with 65 um (0.69 dB with 45 um in the whole run on the extraction, so about 0.015 dB more per um of lead). The trade between the two ends is the one of section 2, so the lead stays at 45 um and ripple_30 stays listed with its figure on the extraction.
+
+## 5. Node capacitors for the extracted cells
+
+With the contact heads of the resistor chains kept in the extraction (doc/layout.md, section 4), the node capacitors and the lead were set again for the extracted cells. The real pole and the biquad were first measured apart at tt, 27 C and the 30 MHz setting, from the response at v1 and from v3 over v1 (w0 where its phase passes -90 degrees, Q as its gain there over its gain at low frequency). On the starting capacitors the real pole sat at 0.661 of w0 against 0.586 in the prototype and Q was 1.85 against 1.71. Growing each MIM by about 10 percent in area moved the real pole and w0 by amounts that put about 0.69 pF of cells and wires on v1 and about 2.1 pF on v2 per side besides the MIM, so C1 had to grow and the capacitor ratio of the biquad to fall.
+
+Because the lead sits on Ca and Cb, Ca, C1 and the lead length were then chosen together. 60 variants were screened by AC runs at the VTUNE of each setting found by the ac bench on the starting capacitors, at tt, slow and fast and -40 C, 27 C and 125 C (tt at -40 C is missing, because its supply-ramp anchor stopped in that screening run). A variant moves the cutoff by up to 7 percent at a fixed VTUNE, so the screening figures are a guide. The table below gives a few of them, each the worst over the corners and temperatures.
+
+| C1, Ca (um a side) | Lead (um) | ripple_15 | ripple_30 |
+|---|---|---|---|
+| 37.1, 23.5 (starting point) | 45 | 0.73 dB | 1.44 dB |
+| 38.8, 18.9 | 45 | 1.39 dB | 0.98 dB |
+| 38.0, 21.0 | 45 | 1.08 dB | 1.08 dB |
+| 38.0, 25.0 | 60 | 0.94 dB | 1.07 dB |
+| 38.8, 26.5 | 65 | 0.98 dB | 0.98 dB |
+| 38.8, 28.0 | 72 | 0.95 dB | 0.98 dB |
+| 38.8, 30.0 | 80 | 0.89 dB | 1.05 dB |
+
+A smaller Ca lowers the capacitor-ratio Q, but it also shortens the lead's time constant, so the 15 MHz setting at slow and 125 C loses its Q faster than the 30 MHz setting at fast and 125 C. A larger Ca with a longer lead narrows the spread instead. The three best candidates were run with the ac bench itself at the settings it finds (`signoff sim signoff/rangmc.toml ac`, fast and slow, every temperature), and the tune bench at slow gave the highest cutoff, where the tuning range is shortest. These runs are on the schematics of the other cells and the extracted gm of commit 4ce2fc6, the last two with the bench sources and setting search that followed.
+
+| C1, Ca (um a side) | Lead (um) | ripple_30, fast 125 C | ripple_15, slow 125 C | tune_high, slow 125 C 3.0 V |
+|---|---|---|---|---|
+| 38.0, 25.0 | 60 | 1.12 dB | 0.93 dB | not run |
+| 38.8, 26.5 | 65 | 1.06 dB | 0.98 dB | 31.8 MHz |
+| 38.8, 28.0 | 72 | 1.04 dB | 0.96 dB | 31.1 MHz |
+
+The last is the least worst ripple found, and the filter now holds it (C1 38.8 um, Ca 28.0 um, Cb 44.6 um, rsil 72 um). It costs 3.6 percent of margin on tune_high at slow, 125 C and 3.0 V, where the cutoff at VTUNE = VDD was 33 MHz before. ripple_30 stays listed with the figure of the last whole run. The lead is still a fixed R times C, which cannot follow the cells' lag over the corners and both settings. A lead that tracks the cells (a triode MOS biased from a constant-current replica, about 0.75 dB to 0.85 dB by a fitted model of the review) belongs to the cell work that follows the fifth-order variant.
