@@ -67,4 +67,4 @@ A smaller Ca lowers the capacitor-ratio Q, but it also shortens the lead's time 
 | 38.8, 26.5 | 65 | 1.06 dB | 0.98 dB | 31.8 MHz |
 | 38.8, 28.0 | 72 | 1.04 dB | 0.96 dB | 31.1 MHz |
 
-The last is the least worst ripple found, and the filter now holds it (C1 38.8 um, Ca 28.0 um, Cb 44.6 um, rsil 72 um). It leaves 3.6 percent of margin on tune_high at slow, 125 C and 3.0 V,. ripple_30 stays listed with the figure of the last whole run. The lead is still a fixed R times C, which cannot follow the cells' lag over the corners and both settings. A lead that tracks the cells (a triode MOS biased from a constant-current replica, about 0.75 dB to 0.85 dB by a fitted model of the review) belongs to the cell work that follows the fifth-order variant.
+The last is the least worst ripple found, and the filter now holds it (C1 38.8 um, Ca 28.0 um, Cb 44.6 um, rsil 72 um). It leaves 3.6 percent of margin on tune_high at slow, 125 C and 3.0 V. ripple_30 stays listed with the figure of the last whole run. The lead is still a fixed R times C, which cannot follow the cells' lag over the corners and both settings. A lead that tracks the cells (a triode MOS biased from a constant-current replica, about 0.75 dB to 0.85 dB by a fitted model of the review) belongs to the cell work that follows the fifth-order variant.
