@@ -49,7 +49,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
-10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm.
+10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. It recurred once on the netlist with the resistors' contact heads kept, where every node voltage written at the stop is NaN after the kit's resistor model warned of three rppd segments of G3b beyond its vmax, so the solution diverged during the nodes' fast recovery. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm.
 
 ## 4. Measurement procedures
 
