@@ -253,3 +253,146 @@ severity, the fix and the test or run that covers it.
        core's output stack is repaired with V1.
      - ``buffer`` bench (gain_ref); rows ``passband_gain_15`` and
        ``passband_gain_30``.
+
+3. Findings of the drawn transconductor and the corners
+=======================================================
+
+The corner work and the drawn gm were run whole from a clean clone, and four
+independent readers went through the noise and the cell, the response and
+IM3, the layout and the extraction, and the benches and measurements. W1 to
+W14 come from that reading. The table below gives, for each finding, the
+failing case, its severity, the fix and the test or run that covers it. W5,
+W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - On a slower machine every bench took two to four times its recorded
+       time, the testmode bench was stopped at its 30 minute limit at every
+       corner, and the whole CI took 57 minutes and 355 CPU minutes.
+     - serious
+     - Every transient saves only the nodes it measures, the test
+       oscillation starts from a seeded 50 ns kick after TEST and no source
+       noise after it, each setting is found in a few narrow-band sweeps,
+       and each distinct loop is opened once, with all the loops of one
+       VTUNE in one ngspice run.
+     - The CPU comparison at tt and the whole CI run, with their CPU totals,
+       wall times and longest runs in the README.
+   * - W2
+     - The row gm_loops was judged on a schematic, because the
+       configuration listed bias with no layout.
+     - serious
+     - ``signoff/gm.toml`` lists gm alone, and the gmloops bench reads
+       bias's schematic netlist itself as a fixture and fails without it.
+     - ``signoff run signoff/gm.toml`` ends SIGNOFF PASS.
+   * - W3
+     - Merging a chain of rppd segments dropped each segment's contact
+       heads, so the core resistor simulated 4.2 percent low and every gm
+       4 percent high in G.
+     - serious
+     - A merged chain keeps the kit's contact term of every segment, and the
+       schematic draws the core as the layout's two segments per side.
+     - ``tests/netlist.test`` (a merged chain keeps the series resistance of
+       its segments by the kit's formula at three corners and temperatures);
+       ``tune`` bench on the extraction.
+   * - W4
+     - The planted layout fault also shorted X to d1, so LVS caught a short
+       rather than the wrong well tie.
+     - moderate
+     - The fault ties the follower well to the drain strap through Metal3,
+       with no short, and LVS fails on the body net.
+     - The ``[[fault]]`` of ``signoff/gm.toml``.
+   * - W5
+     - noise_30 is 495 uV to 684 uV against 400 uV, and the three recorded
+       attempts moved the same resistors by 15 percent.
+     - serious
+     - Three real attempts in the cell work: currents to need with the freed
+       volts in degeneration, then the window, then impedance scaling paid
+       by the buffer. Waits for the cell work.
+     - ``noise`` bench at every corner with its grouped shares;
+       ``doc/noise.md``.
+   * - W6
+     - The output offset reaches 480 mV at 3 sigma at VTUNE = 0 V, close to
+       the window.
+     - serious
+     - The offset is also reported at VTUNE = VDD/2 and VDD from the same
+       mismatch draw. The cure goes with W5 and waits for the cell work.
+     - ``offset`` bench, rows ``offset_mismatch``, ``offset_mid_mismatch``
+       and ``offset_vdd_mismatch``.
+   * - W7
+     - The node capacitors were not set again for the extracted cells, so
+       the real pole sat 8 to 14 percent high against the biquad and its Q
+       about 5 percent high, and ripple_30 reached 1.56 dB at fast.
+     - serious
+     - C1, Ca and the lead were chosen together for the least worst ripple
+       over every corner, temperature and setting (``doc/ripple.md``,
+       section 5). A lead that tracks the cells waits for the cell work.
+     - ``ac`` bench at every corner and temperature, rows ``ripple_15`` and
+       ``ripple_30``.
+   * - W8
+     - The setting search returned the nearest VTUNE it had tried, 13 MHz
+       for a 15 MHz target when fc stepped.
+     - moderate
+     - The search fails when its cutoff is more than 0.2 percent from the
+       target, and every bench checks its fine sweep's cutoff the same way.
+     - ``tests/measure.test`` (find_setting on a smooth, a stepped and a
+       non-monotonic function, a target out of range, a garbled value).
+   * - W9
+     - noise_30, the K constants and the worst picks came from untested
+       code, and the function gain was a peak-to-peak value.
+     - moderate
+     - The noise summary and the printed K figures are read by measurement
+       procedures that sum repeated generator names, and the 2 MHz gain is a
+       single-bin DFT with its residual bounded by a row.
+     - ``tests/measure.test`` (noise_summary, noise_devices, largest,
+       printed_figures, tone_residual); row ``function_residual`` at every
+       corner.
+   * - W10
+     - The ideal 20 uA sink on VCM pulled the pin and both inputs to
+       -0.40 V in the supply ramp, and TEST had no source impedance.
+     - moderate
+     - VCM sinks its load through a kit nMOS mirror, with 0 nF and 100 nF,
+       and TEST is driven through 1 kOhm.
+     - ``function`` bench at every corner, rows ``function`` and
+       ``function_vcm_load``; ``startup`` bench.
+   * - W11
+     - IM3 at the 15 MHz setting arises in M2's current before the current
+       division, so the tuning device alone cannot reach -60 dBc.
+     - moderate
+     - The follower's signal-to-bias ratio, weighed against W5. Waits for
+       the cell work.
+     - ``im3`` bench at fast.
+   * - W12
+     - The fifth-order high-Q pair needs its 1/Q within about 0.034 rad,
+       against a spread of 0.12 rad to 0.13 rad in the cells.
+     - serious for the variant
+     - The variant is built and its ripple listed with its figure; the cell
+       work cuts the lag or adds a Q-tuning loop. Waits for the variant and
+       the cell work.
+     - The variant's ``ac`` rows.
+   * - W13
+     - gmbuf's CMFB pair had no drain dummy, the level-shift figures
+       disagreed between the schematic and the stack note, the n-well
+       estimate left out the kit's corner sidewall, and the crossings and K
+       spread predated the extraction.
+     - moderate
+     - Each was mended, and both records were made again on the extraction.
+     - ``tests/wells.test``; ``buffer`` and ``window`` benches;
+       ``doc/records/crossings.md`` and ``doc/records/kspread.md``.
+   * - W14
+     - The supply-ramp anchor stopped with "timestep too small" at node iref
+       at tt and -40 C on slightly changed netlists, with ideal IREF and
+       VTUNE at full value from t = 0.
+     - moderate
+     - IREF and VTUNE rise with the supply. The stop recurred once with the
+       former harness, with every node voltage NaN after the kit's resistor
+       model left its range in G3b (``doc/startup.md``, section 5).
+     - Every command bench's anchor at every corner and temperature in the
+       whole run.
