@@ -26,7 +26,8 @@ wrdata @RUN@.txt vout
 .endc
 }
 
-dict for {target vtune} [bench::settings {15 30}] {
+dict for {target setting} [bench::settings {15 30}] {
+    lassign $setting vtune
     lassign [bench::simulate im3 "rangmc two tones at the $target MHz setting" \
         [string map [list @VTUNE@ $vtune] $body]] name
     set data [bench::table $name]

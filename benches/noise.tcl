@@ -10,7 +10,7 @@ set settings [bench::settings 30]
 if {![dict exists $settings 30]} {
     exit 0
 }
-set vtune [dict get $settings 30]
+lassign [dict get $settings 30] vtune
 
 # The summary count of 1 makes ngspice integrate every generator, so the
 # largest contributors can be listed.

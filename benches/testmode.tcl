@@ -40,8 +40,10 @@ wrdata @RUN@.txt slice v2 v3
 .endc
 }
 
-dict for {target vtune} [bench::settings {15 30}] {
-    set fc [bench::cutoff_at $vtune]
+# The cutoff is the one that the search found at the setting, from a sweep
+# of 100 points a decade.
+dict for {target setting} [bench::settings {15 30}] {
+    lassign $setting vtune fc
     bench::figure fc${target}_mhz $fc
 
     set deck [string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \

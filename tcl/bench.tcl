@@ -7,6 +7,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable runs 0
     variable nodeset ""
+    variable cutoffs [dict create]
 }
 
 source [file join $bench::root tcl measure.tcl]
@@ -126,13 +127,13 @@ vinn    srcn cm dc 0 ac -0.5
 }]
 }
 
-# Differential gain in dB from 10 kHz to 1 GHz at one VTUNE
-proc bench::response {vtune {points 100}} {
-    set body [ac_sources $vtune][string map [list @POINTS@ $points] {
+# Differential gain in dB at one VTUNE, 10 kHz to 1 GHz unless told
+proc bench::response {vtune {points 100} {start 10k} {stop 1g}} {
+    set body [ac_sources $vtune][string map [list @POINTS@ $points @START@ $start @STOP@ $stop] {
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec @POINTS@ 10k 1g
+ac dec @POINTS@ @START@ @STOP@
 let gain = db(v(OUTP) - v(OUTN))
 wrdata @RUN@.txt gain
 .endc
@@ -147,23 +148,54 @@ proc bench::cutoff_at {vtune} {
     return [expr {[measure::cutoff [dict get $data freq] [dict get $data gain]] / 1e6}]
 }
 
-# VTUNE of the given cutoff, or "" where the tuning range does not reach it
-proc bench::setting {target_mhz {count 14}} {
-    return [measure::bisect bench::cutoff_at 0.0 [vdd] $target_mhz $count]
+# Cutoff in MHz at one VTUNE from a sweep of target/200 to 2 target, or
+# below or above where it lies outside. ngspice solves the operating point
+# again for every ac command, so one sweep that holds fc/100 costs less than
+# a separate low-frequency point.
+proc bench::band_cutoff {target_mhz vtune} {
+    set data [response $vtune 100 [expr {$target_mhz * 5e3}] [expr {$target_mhz * 2e6}]]
+    set fc [measure::band_cutoff [dict get $data freq] [dict get $data gain]]
+    if {$fc in {below above}} {
+        return $fc
+    }
+    return [expr {$fc / 1e6}]
 }
 
-# The settings of the given cutoffs that the tuning range reaches, each
-# printed as vtuneNN_v; a setting out of reach is noted and left out.
+# Fails unless fc lies within 0.2 percent of the target
+proc bench::check_cutoff {target_mhz fc_mhz} {
+    if {abs($fc_mhz / $target_mhz - 1.0) > 0.002} {
+        return -code error "the $target_mhz MHz setting gives fc = [format %.5g $fc_mhz] MHz,\
+            more than 0.2 percent off"
+    }
+}
+
+# VTUNE of the given cutoff, or "" where the tuning range does not reach it.
+# Every cutoff found at this corner seeds the next search. The first step
+# assumes that log fc rises by 1.8 per volt, as near the 15 MHz setting at tt.
+proc bench::setting {target_mhz {count 10}} {
+    return [measure::find_setting [list bench::band_cutoff $target_mhz] \
+        0.0 [vdd] $target_mhz $count 1.8 ::bench::cutoffs]
+}
+
+# The settings of the given cutoffs that the tuning range reaches, as a
+# dictionary of target and {vtune fc_mhz}, each VTUNE printed as vtuneNN_v.
+# A setting out of reach is noted and left out.
 proc bench::settings {targets} {
+    variable cutoffs
+    variable runs
     set found [dict create]
     foreach target $targets {
+        set before $runs
         set vtune [setting $target]
+        note "the $target MHz search took [expr {$runs - $before}] AC runs"
         if {$vtune eq ""} {
             note "the $target MHz setting is outside the tuning range"
             continue
         }
+        set fc [dict get $cutoffs $vtune]
+        check_cutoff $target $fc
         figure vtune${target}_v $vtune
-        dict set found $target $vtune
+        dict set found $target [list $vtune $fc]
     }
     return $found
 }

@@ -6,10 +6,11 @@
 namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
         cutoff ripple attenuation tone im3_dbc edge_frequency peak_swing \
-        tian_loop_gain phase_margin noise_rms bisect spread
+        tian_loop_gain phase_margin noise_rms find_setting band_cutoff spread
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
+    variable settingTolerance 5e-4
     variable pi               3.14159265358979323846
 }
 
@@ -300,11 +301,38 @@ proc measure::gain_db_at {freqs gains f} {
 # fc is a fixed point: the first falling crossing of 3 dB below the gain at
 # fc/100. It starts from the gain at the first point of the sweep.
 proc measure::cutoff {freqs gains} {
-    variable cutoffIterations
-    variable cutoffTolerance
     check_pair measure::cutoff $freqs $gains
     check_positive measure::cutoff frequency [lindex $freqs 0]
+    lassign [fixed_cutoff measure::cutoff $freqs $gains] side fc reference
+    switch -- $side {
+        above {
+            error "measure::cutoff: the gain never falls 3 dB below [format %.4g $reference] dB"
+        }
+        below {
+            error "measure::cutoff: fc/100 = [format %.4g [expr {$fc / 100.0}]] Hz\
+                lies below the sweep's first point [lindex $freqs 0] Hz"
+        }
+    }
+    return $fc
+}
 
+# The cutoff of a sweep that covers only part of the response, or the side on
+# which it lies: below where fc/100 falls before the first point, above where
+# the gain does not fall 3 dB within the sweep.
+proc measure::band_cutoff {freqs gains} {
+    check_pair measure::band_cutoff $freqs $gains
+    check_positive measure::band_cutoff frequency [lindex $freqs 0]
+    lassign [fixed_cutoff measure::band_cutoff $freqs $gains] side fc
+    if {$side eq "inside"} {
+        return $fc
+    }
+    return $side
+}
+
+# Returns {inside fc reference}, {below fc reference} or {above "" reference}
+proc measure::fixed_cutoff {caller freqs gains} {
+    variable cutoffIterations
+    variable cutoffTolerance
     set logs [log10_list $freqs]
     set first [lindex $freqs 0]
     set reference [lindex $gains 0]
@@ -312,20 +340,19 @@ proc measure::cutoff {freqs gains} {
     for {set iteration 0} {$iteration < $cutoffIterations} {incr iteration} {
         set found [find_crossings $logs $gains [expr {$reference - 3.0}] fall]
         if {[llength $found] == 0} {
-            error "measure::cutoff: the gain never falls 3 dB below [format %.4g $reference] dB"
+            return [list above "" $reference]
         }
         set next [expr {10.0 ** [lindex $found 0]}]
         if {$next / 100.0 < $first} {
-            error "measure::cutoff: fc/100 = [format %.4g [expr {$next / 100.0}]] Hz\
-                lies below the sweep's first point $first Hz"
+            return [list below $next $reference]
         }
         if {$fc ne "" && abs($next - $fc) < $cutoffTolerance * $fc} {
-            return $next
+            return [list inside $next $reference]
         }
         set fc $next
         set reference [linear $logs $gains [expr {log10($fc / 100.0)}]]
     }
-    error "measure::cutoff: no convergence in $cutoffIterations iterations"
+    error "$caller: no convergence in $cutoffIterations iterations"
 }
 
 proc measure::ripple {freqs gains fc} {
@@ -662,63 +689,309 @@ proc measure::spread {values} {
 }
 
 # ============================================================================
-# Monotonic search
+# Setting search
 # ============================================================================
 
-# Bisection on a rising or falling function, found from its end values. The
-# command prefix is called with the argument appended, and every call counts
-# towards count. Returns the argument, among those evaluated, whose value is
-# nearest the target, or the empty string when the target lies outside the
-# values at the ends.
-proc measure::bisect {command lo hi target count} {
-    check_number measure::bisect low $lo
-    check_number measure::bisect high $hi
-    check_number measure::bisect target $target
-    if {![string is integer -strict $count] || $count < 2} {
-        error "measure::bisect: count must be an integer of at least 2, got \"$count\""
+# The argument in [lo, hi] at which a monotonic function reaches the target,
+# by secant steps on log(value/target). Once the target is bracketed, a step
+# that would leave the bracket is replaced by regula falsi with the Illinois
+# correction, or by bisection. The command prefix is called with the
+# argument appended and returns a positive value, or below or above where
+# the value lies on that side of the target at a size it does not give. A
+# side gives no slope, so a bracket with a side at both ends is bisected.
+#
+# Only an argument whose own value lies within settingTolerance of the
+# target is returned, never the nearest one tried. The search fails when its
+# count of calls is spent, when the bracket closes on a step in the value,
+# and when the values are found out of order. An end of the range is called
+# only when a step would leave the range, and "" is returned when both ends
+# lie on one side of the target, or one end once two values have shown the
+# slope. SLOPE, the expected d log(value)/dx, sizes a step from a single
+# value, so a poor guess costs calls but never the answer.
+#
+# POINTSVAR names a dictionary of argument and value from earlier searches
+# of the same function. Its values seed the search, which adds its own.
+proc measure::find_setting {command lo hi target count slope {pointsVar ""}} {
+    variable settingTolerance
+    foreach name {lo hi target slope} {
+        check_number measure::find_setting $name [set $name]
+    }
+    check_positive measure::find_setting target $target
+    if {![string is integer -strict $count] || $count < 1} {
+        error "measure::find_setting: count must be a positive integer, got \"$count\""
     }
     if {$hi <= $lo} {
-        error "measure::bisect: high end $hi is not above low end $lo"
+        error "measure::find_setting: high end $hi is not above low end $lo"
+    }
+    if {$slope == 0} {
+        error "measure::find_setting: the expected slope is zero"
     }
 
-    set valueLo [evaluate $command $lo]
-    set valueHi [evaluate $command $hi]
-    set calls 2
-    if {$target < min($valueLo, $valueHi) || $target > max($valueLo, $valueHi)} {
-        return ""
+    # Earlier values
+    set values [dict create]
+    if {$pointsVar ne ""} {
+        upvar 1 $pointsVar points
+        if {![info exists points]} {
+            set points [dict create]
+        }
+        if {[catch {dict size $points}]} {
+            error "measure::find_setting: $pointsVar is not a dictionary"
+        }
+        dict for {x value} $points {
+            check_number measure::find_setting "earlier argument" $x
+            check_number measure::find_setting "earlier value" $value
+            check_positive measure::find_setting "earlier value" $value
+            dict set values $x $value
+        }
     }
-    set rising [expr {$valueHi >= $valueLo}]
 
-    if {abs($valueLo - $target) <= abs($valueHi - $target)} {
-        set best $lo
-        set bestError [expr {abs($valueLo - $target)}]
+    set sides [dict create]
+    set calls 0
+    set span [expr {double($hi) - $lo}]
+    set illinois [dict create bracket {} kept {} weight 1.0 widths {}]
+    set next [expr {[dict size $values] > 0 ? "" : 0.5 * ($lo + $hi)}]
+
+    while 1 {
+        # Call
+        if {$next ne ""} {
+            if {$calls >= $count} {
+                error "measure::find_setting: no value within [percent $settingTolerance]\
+                    of $target after $count calls ([describe $values $sides])"
+            }
+            set value [evaluate $command $next]
+            incr calls
+            if {$value in {below above}} {
+                dict set sides $next [expr {$value eq "below" ? -1 : 1}]
+            } else {
+                dict set values $next $value
+                if {$pointsVar ne ""} {
+                    dict set points $next $value
+                }
+            }
+        }
+
+        # Converged
+        set best ""
+        dict for {x value} $values {
+            set miss [expr {abs($value / $target - 1.0)}]
+            if {$miss <= $settingTolerance && ($best eq "" || $miss < $bestMiss)} {
+                set best $x
+                set bestMiss $miss
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+
+        # Points in order, each with its sign and its log where known
+        set xs [lsort -real [concat [dict keys $values] [dict keys $sides]]]
+        set signs {}
+        set logs {}
+        foreach x $xs {
+            if {[dict exists $values $x]} {
+                set y [expr {log([dict get $values $x] / $target)}]
+                lappend logs $y
+                lappend signs [expr {$y < 0 ? -1 : 1}]
+            } else {
+                lappend logs ""
+                lappend signs [dict get $sides $x]
+            }
+        }
+        set direction [check_order $xs $signs $logs]
+        set bracket ""
+        for {set i 0} {$i + 1 < [llength $xs]} {incr i} {
+            if {[lindex $signs $i] != [lindex $signs $i+1]} {
+                set bracket $i
+            }
+        }
+
+        # Bracketed
+        if {$bracket ne ""} {
+            set a [lindex $xs $bracket]
+            set b [lindex $xs $bracket+1]
+            if {$b - $a <= 1e-6 * $span} {
+                error "measure::find_setting: the value steps over $target between\
+                    $a and $b ([describe $values $sides])"
+            }
+            set next [bracket_step $xs $logs $bracket $slope illinois]
+            continue
+        }
+
+        # Out of range
+        set ends 0
+        foreach end [list $lo $hi] {
+            if {[lsearch -exact -real $xs $end] >= 0} {
+                incr ends
+            }
+        }
+        if {$ends == 2} {
+            return ""
+        }
+
+        # A secant step from the two values nearest the target, or a step of
+        # SLOPE from a single value
+        set numbers [lsort -real -index 1 [lmap x $xs y $logs {
+            if {$y eq ""} continue
+            list $x [expr {abs($y)}] $y
+        }]]
+        set next ""
+        if {[llength $numbers] >= 2} {
+            lassign [lindex $numbers 0] x0 - y0
+            lassign [lindex $numbers 1] x1 - y1
+            set next [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        } elseif {[llength $numbers] == 1} {
+            lassign [lindex $numbers 0] x0 - y0
+            set next [expr {$x0 - $y0 / $slope}]
+        }
+        if {$next ne ""} {
+            set next [expr {min(max($next, double($lo)), double($hi))}]
+            if {[lsearch -exact -real $xs $next] >= 0} {
+                if {$direction ne "" && ($next == $lo || $next == $hi)} {
+                    return ""
+                }
+                set next ""
+            }
+        }
+
+        # Otherwise an end not called yet, the one towards the target first
+        if {$next eq ""} {
+            set order [expr {[lindex $signs 0] * $slope < 0 ? [list $hi $lo] : [list $lo $hi]}]
+            foreach end $order {
+                if {[lsearch -exact -real $xs $end] < 0} {
+                    set next $end
+                    break
+                }
+            }
+        }
+    }
+}
+
+# Rising (1), falling (-1) or not known (""). The signs along the arguments
+# may change once, and the known logs must run the same way.
+proc measure::check_order {xs signs logs} {
+    set direction ""
+    set changes 0
+    foreach s0 [lrange $signs 0 end-1] s1 [lrange $signs 1 end] {
+        if {$s0 != $s1} {
+            incr changes
+            set direction [expr {$s1 > $s0 ? 1 : -1}]
+        }
+    }
+    set previous ""
+    foreach y $logs {
+        if {$y eq ""} {
+            continue
+        }
+        if {$previous ne ""} {
+            set way [expr {$y > $previous ? 1 : ($y < $previous ? -1 : 0)}]
+            if {$way == 0 || ($direction ne "" && $way != $direction)} {
+                set changes 2
+            }
+            set direction $way
+        }
+        set previous $y
+    }
+    if {$changes > 1} {
+        set found [lmap x $xs s $signs y $logs {
+            expr {$y ne "" ? "$x [format %.4g $y]" : ($s < 0 ? "$x below" : "$x above")}
+        }]
+        error "measure::find_setting: the function is not monotonic (argument and\
+            log of value over target: [join $found {, }])"
+    }
+    return $direction
+}
+
+# Next argument inside the bracket from xs(i) to xs(i+1): a secant step from
+# the two logs nearest zero, or a step of SLOPE from a single log, where it
+# lands inside. Otherwise regula falsi between the ends where both have a
+# log, in which an end kept for a second time in a row has its log halved
+# (Illinois), and halved again each further time. Otherwise, and whenever
+# two steps have not halved the bracket, bisection.
+proc measure::bracket_step {xs logs i slope stateVar} {
+    upvar 1 $stateVar state
+    set a [lindex $xs $i]
+    set b [lindex $xs $i+1]
+    set ya [lindex $logs $i]
+    set yb [lindex $logs $i+1]
+
+    # End kept from the last bracket
+    lassign [dict get $state bracket] lastA lastB
+    set kept ""
+    if {$lastA ne "" && $a == $lastA && $b != $lastB} {
+        set kept $a
+    } elseif {$lastB ne "" && $b == $lastB && $a != $lastA} {
+        set kept $b
+    }
+    if {$kept ne "" && $kept eq [dict get $state kept]} {
+        dict set state weight [expr {0.5 * [dict get $state weight]}]
     } else {
-        set best $hi
-        set bestError [expr {abs($valueHi - $target)}]
+        dict set state weight 1.0
     }
-    while {$calls < $count && $bestError > 0.0} {
-        set middle [expr {0.5 * ($lo + $hi)}]
-        set value [evaluate $command $middle]
-        incr calls
-        if {abs($value - $target) < $bestError} {
-            set best $middle
-            set bestError [expr {abs($value - $target)}]
+    dict set state kept $kept
+    dict set state bracket [list $a $b]
+    set widths [lrange [concat [dict get $state widths] [expr {$b - $a}]] end-2 end]
+    dict set state widths $widths
+
+    # Secant
+    set numbers [lsort -real -index 1 [lmap x $xs y $logs {
+        if {$y eq ""} continue
+        list $x [expr {abs($y)}] $y
+    }]]
+    set next ""
+    if {[llength $numbers] >= 2} {
+        lassign [lindex $numbers 0] x0 - y0
+        lassign [lindex $numbers 1] x1 - y1
+        set next [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+    } elseif {[llength $numbers] == 1} {
+        lassign [lindex $numbers 0] x0 - y0
+        set next [expr {$x0 - $y0 / $slope}]
+    }
+
+    # Illinois
+    if {!($next ne "" && $next > $a && $next < $b) && $ya ne "" && $yb ne ""} {
+        if {$kept eq $a} {
+            set ya [expr {$ya * [dict get $state weight]}]
+        } elseif {$kept eq $b} {
+            set yb [expr {$yb * [dict get $state weight]}]
         }
-        if {($value < $target) == $rising} {
-            set lo $middle
+        set next [expr {$a - $ya * ($b - $a) / ($yb - $ya)}]
+    }
+
+    # Bisection
+    if {$next eq "" || !($next > $a && $next < $b)
+            || ([llength $widths] == 3 && [lindex $widths 2] > 0.5 * [lindex $widths 0])} {
+        set next [expr {0.5 * ($a + $b)}]
+    }
+    return $next
+}
+
+proc measure::percent {fraction} {
+    return "[format %.3g [expr {100.0 * $fraction}]] percent"
+}
+
+# Values and sides called so far, in order of the argument
+proc measure::describe {values sides} {
+    set found {}
+    foreach x [lsort -real [concat [dict keys $values] [dict keys $sides]]] {
+        if {[dict exists $values $x]} {
+            lappend found "[format %.6g [dict get $values $x]] at $x"
         } else {
-            set hi $middle
+            lappend found "[expr {[dict get $sides $x] < 0 ? "below" : "above"}] at $x"
         }
     }
-    return $best
+    return [join $found {, }]
 }
 
 proc measure::evaluate {command argument} {
     if {[catch {uplevel #0 [linsert $command end $argument]} value options]} {
-        return -options $options "measure::bisect: command failed at $argument: $value"
+        return -options $options "measure::find_setting: command failed at $argument: $value"
     }
-    if {![is_number $value] || abs(double($value)) == Inf} {
-        error "measure::bisect: command returned \"$value\" at $argument, which is not a number"
+    if {$value in {below above}} {
+        return $value
+    }
+    if {![is_number $value] || abs(double($value)) == Inf || $value <= 0} {
+        error "measure::find_setting: command returned \"$value\" at $argument,\
+            which is neither a positive number nor below or above"
     }
     return $value
 }

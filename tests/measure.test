@@ -893,67 +893,248 @@ test noise_rms-2.2 {band past the sweep fails} -body {
 } -returnCodes error -match glob -result {*outside the data*}
 
 # ============================================================================
-# bisect
+# band_cutoff
 # ============================================================================
 
-set calls 0
-proc cube {x} {
-    incr ::calls
-    expr {$x * $x * $x}
+# A sweep from target/200 to 2 target, as the setting search makes it
+proc bandSweep {target} {
+    logSweep [expr {$target / 200.0}] [expr {2.0 * $target}] 100
 }
-proc falling {x} {
-    incr ::calls
-    expr {10.0 - $x}
+
+test band_cutoff-1.1 {cutoff inside the band is the fixed point} -body {
+    set band [bandSweep 20e6]
+    measure::band_cutoff $band [table {chebyshevDb 15e6} $band]
+} -match relative -result [list [exactCutoff {chebyshevDb 15e6} 15e6 25e6] 3e-4]
+
+test band_cutoff-1.2 {cutoff past the band is above} -body {
+    set band [bandSweep 20e6]
+    measure::band_cutoff $band [table {chebyshevDb 40e6} $band]
+} -result above
+
+test band_cutoff-1.3 {cutoff under half the target is below} -body {
+    set band [bandSweep 20e6]
+    measure::band_cutoff $band [table {chebyshevDb 7e6} $band]
+} -result below
+
+test band_cutoff-2.1 {garbled gain fails} -body {
+    measure::band_cutoff {1e5 1e6 1e7} {0 -1 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ============================================================================
+# find_setting
+# ============================================================================
+
+# Cutoff in MHz against a tuning voltage, rising from 5 MHz at 0 V to about
+# 49 MHz at 3.3 V and curved in log
+proc smoothCutoff {x} {
+    expr {5.0 * exp(0.5 * $x + 0.06 * $x * $x)}
+}
+proc smoothRoot {target} {
+    expr {(-0.5 + sqrt(0.25 + 0.24 * log($target / 5.0))) / 0.12}
+}
+proc fallingCutoff {x} {
+    expr {60.0 * exp(-0.7 * $x)}
+}
+# Jumps from 13.6 MHz to 16.4 MHz at 1.234 V
+proc steppedCutoff {x} {
+    expr {$x < 1.234 ? 13.0 * exp(0.04 * ($x - 0.1)) : 16.4 * exp(0.04 * ($x - 1.234))}
+}
+proc humpCutoff {x} {
+    expr {12.0 + 6.0 * sin(1.4 * $x)}
+}
+proc cube {x} {
+    expr {$x * $x * $x}
 }
 proc broken {x} {
     error "no convergence"
 }
-proc returnsNan {x} {
-    return NaN
+
+# The value as a sweep from target/2 to 2 target gives it: below or above
+# outside the band. Every call is counted.
+set calls 0
+proc banded {function target x} {
+    incr ::calls
+    set value [$function $x]
+    if {$value < 0.5 * $target} {
+        return below
+    }
+    if {$value > 2.0 * $target} {
+        return above
+    }
+    return $value
 }
+proc narrow {function target x} {
+    incr ::calls
+    set value [$function $x]
+    if {abs($value / $target - 1.0) > 0.02} {
+        return [expr {$value < $target ? "below" : "above"}]
+    }
+    return $value
+}
+proc sideOnly {function target x} {
+    incr ::calls
+    expr {[$function $x] < $target ? "below" : "above"}
+}
+proc settingMiss {function target x} {
+    expr {abs([$function $x] / $target - 1.0)}
+}
+set hint [expr {log(9.0) / 3.3}]
 
-test bisect-1.1 {rising function} -body {
-    measure::bisect cube 0.0 3.0 8.0 60
-} -match absolute -result {2.0 1e-9}
-
-test bisect-1.2 {falling function} -body {
-    measure::bisect falling 0.0 4.0 7.3 60
-} -match absolute -result {2.7 1e-9}
-
-test bisect-1.3 {command prefix gets the argument appended} -body {
-    measure::bisect {::tcl::mathop::* -2.0} 0.0 4.0 -5.0 60
-} -match absolute -result {2.5 1e-9}
-
-test bisect-1.4 {count limits the calls} -body {
+test find_setting-1.1 {smooth cutoff within tolerance in few calls} -body {
     set ::calls 0
-    set found [measure::bisect cube 0.0 3.0 8.0 5]
-    list $::calls [expr {abs($found - 2.0) <= 3.0 / 8}]
-} -result {5 1}
+    set x [measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 12 $hint]
+    list [expr {[settingMiss smoothCutoff 15 $x] <= 5e-4}] [expr {abs($x - [smoothRoot 15]) < 2e-3}] \
+        [expr {$::calls <= 5}]
+} -result {1 1 1}
 
-test bisect-1.5 {nearest evaluated point is returned} -body {
-    measure::bisect cube 0.0 4.0 8.5 3
-} -result 2.0
+test find_setting-1.2 {every target of the range in at most five calls} -body {
+    set worst 0
+    foreach target {6 8 11 15 20 25 30 38 45} {
+        set ::calls 0
+        set x [measure::find_setting [list banded smoothCutoff $target] 0.0 3.3 $target 12 $hint]
+        if {[settingMiss smoothCutoff $target $x] > 5e-4} {
+            error "$target missed at $x"
+        }
+        set worst [expr {max($worst, $::calls)}]
+    }
+    expr {$worst <= 5}
+} -result 1
 
-test bisect-1.6 {target outside the end values gives no value} -body {
+test find_setting-1.3 {falling cutoff, with the slope guessed wrong} -body {
     set ::calls 0
-    list [measure::bisect cube 0.0 3.0 30.0 20] [measure::bisect falling 0.0 3.0 11.0 20] $::calls
-} -result {{} {} 4}
+    set x [measure::find_setting {banded fallingCutoff 20} 0.0 3.3 20 12 $hint]
+    list [expr {abs($x - log(3.0) / 0.7) < 2e-3}] [expr {$::calls <= 6}]
+} -result {1 1}
 
-test bisect-2.1 {error in the command fails} -body {
-    measure::bisect broken 0.0 1.0 0.5 10
-} -returnCodes error -match glob -result {*command failed at 0.0*no convergence*}
+test find_setting-1.4 {bisection on sides until the value lies in a narrow band} -body {
+    set ::calls 0
+    set x [measure::find_setting {narrow smoothCutoff 15} 0.0 3.3 15 20 $hint]
+    list [expr {[settingMiss smoothCutoff 15 $x] <= 5e-4}] [expr {$::calls <= 10}]
+} -result {1 1}
 
-test bisect-2.2 {NaN from the command fails} -body {
-    measure::bisect returnsNan 0.0 1.0 0.5 10
-} -returnCodes error -match glob -result {*"NaN"*not a number*}
+test find_setting-1.5 {earlier values seed the next search and gain its own} -body {
+    set points [dict create]
+    measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 12 $hint points
+    set before [dict size $points]
+    set ::calls 0
+    set x [measure::find_setting {banded smoothCutoff 30} 0.0 3.3 30 12 $hint points]
+    list [expr {[settingMiss smoothCutoff 30 $x] <= 5e-4}] [expr {$::calls <= 4}] \
+        [expr {[dict size $points] > $before}] [dict exists $points $x]
+} -result {1 1 1 1}
 
-test bisect-2.3 {count below 2 fails} -body {
-    measure::bisect cube 0.0 1.0 0.5 1
-} -returnCodes error -match glob -result {*at least 2*}
+test find_setting-1.6 {target above the range gives no value} -body {
+    set ::calls 0
+    list [measure::find_setting {banded smoothCutoff 60} 0.0 3.3 60 12 $hint] [expr {$::calls <= 4}]
+} -result {{} 1}
 
-test bisect-2.4 {empty interval fails} -body {
-    measure::bisect cube 1.0 1.0 0.5 10
-} -returnCodes error -match glob -result {*not above*}
+test find_setting-1.7 {target below the range gives no value} -body {
+    set ::calls 0
+    list [measure::find_setting {banded smoothCutoff 4} 0.0 3.3 4 12 $hint] [expr {$::calls <= 4}]
+} -result {{} 1}
+
+test find_setting-1.8 {falling cutoff out of range gives no value} -body {
+    list [measure::find_setting {banded fallingCutoff 70} 0.0 3.3 70 12 $hint] \
+        [measure::find_setting {sideOnly fallingCutoff 5} 0.0 3.3 5 12 $hint]
+} -result {{} {}}
+
+test find_setting-1.9 {nearest of two values within tolerance, in both orders} -body {
+    set ::calls 0
+    set first {1.0 15.006 2.0 14.999}
+    set second {1.0 14.999 2.0 15.006}
+    list [measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 12 $hint first] \
+        [measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 12 $hint second] $::calls
+} -result {2.0 1.0 0}
+
+test find_setting-1.10 {command prefix gets the argument appended} -body {
+    measure::find_setting {::tcl::mathop::* 2.0} 0.0 4.0 5.0 12 1.0
+} -match absolute -result {2.5 2e-3}
+
+test find_setting-2.1 {step over the target fails, not the nearest point} -body {
+    measure::find_setting {banded steppedCutoff 15} 0.0 3.3 15 100 $hint
+} -returnCodes error -match glob -result {*steps over 15 between 1.23399*and 1.23400*}
+
+test find_setting-2.2 {step with a small count fails on the count} -body {
+    measure::find_setting {banded steppedCutoff 15} 0.0 3.3 15 8 $hint
+} -returnCodes error -match glob -result {*no value within 0.05 percent of 15 after 8 calls (*, 13.6* at 1.2*, 16.4* at 1.2*}
+
+test find_setting-2.3 {count spent fails} -body {
+    measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 2 $hint
+} -returnCodes error -match glob -result {*after 2 calls*}
+
+# The hump has two roots of 15. A root that is returned must be one of them.
+test find_setting-2.4 {non-monotonic cutoff fails or gives a true root} -body {
+    set results {}
+    foreach start {0.0 0.4 0.8} {
+        set code [catch {measure::find_setting {banded humpCutoff 15} $start 3.3 15 20 $hint} x]
+        if {$code == 0} {
+            lappend results [expr {$x ne "" && [settingMiss humpCutoff 15 $x] <= 5e-4}]
+        } else {
+            lappend results [string match {*not monotonic*} $x]
+        }
+    }
+    set results
+} -result {1 1 1}
+
+test find_setting-2.5 {values out of order fail} -body {
+    set ::calls 0
+    set points {0.5 20.0 1.0 10.0 1.5 25.0}
+    list [catch {measure::find_setting {banded smoothCutoff 30} 0.0 3.3 30 12 $hint points} message] \
+        $::calls $message
+} -match glob -result {1 0 {*not monotonic*0.5 -0.405*, 1.0 -1.09*, 1.5 -0.18*}}
+
+test find_setting-2.6 {order of sides and logs} -body {
+    list [measure::check_order {0 1 2} {-1 -1 1} {{} -0.1 {}}] \
+        [measure::check_order {0 1 2} {1 -1 -1} {{} {} -0.3}] \
+        [measure::check_order {0 1} {-1 -1} {-0.3 -0.1}] \
+        [measure::check_order {0 1} {1 1} {{} {}}]
+} -result {1 -1 1 {}}
+
+test find_setting-2.7 {sides that change twice fail} -body {
+    measure::check_order {0 1 2} {-1 1 -1} {{} {} {}}
+} -returnCodes error -match glob -result {*not monotonic*0 below, 1 above, 2 below*}
+
+test find_setting-2.8 {logs against the sides fail} -body {
+    measure::check_order {0 1 2} {-1 -1 1} {-0.1 -0.3 {}}
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test find_setting-2.9 {equal logs fail} -body {
+    measure::check_order {0 1} {-1 -1} {-0.1 -0.1}
+} -returnCodes error -match glob -result {*not monotonic*}
+
+test find_setting-2.10 {sides alone never give a value, so the search fails} -body {
+    measure::find_setting {sideOnly smoothCutoff 15} 0.0 3.3 15 100 $hint
+} -returnCodes error -match glob -result {*steps over 15*}
+
+test find_setting-3.1 {error in the command fails} -body {
+    measure::find_setting broken 0.0 1.0 0.5 10 1.0
+} -returnCodes error -match glob -result {*command failed at 0.5*no convergence*}
+
+test find_setting-3.2 {garbled values fail} -body {
+    set messages {}
+    foreach value {NaN abc {} -3.0 0 {1 2} inf} {
+        proc returns {x} [list return $value]
+        catch {measure::find_setting returns 0.0 1.0 0.5 10 1.0} message
+        lappend messages [string match {*neither a positive number*} $message]
+    }
+    set messages
+} -result {1 1 1 1 1 1 1}
+
+test find_setting-3.3 {garbled arguments fail} -body {
+    set messages {}
+    foreach call {
+        {measure::find_setting cube 1.0 1.0 0.5 10 1.0}
+        {measure::find_setting cube 0.0 1.0 0.5 0 1.0}
+        {measure::find_setting cube 0.0 1.0 0.5 10 0.0}
+        {measure::find_setting cube 0.0 1.0 -0.5 10 1.0}
+        {measure::find_setting cube 0.0 x 0.5 10 1.0}
+    } {
+        lappend messages [catch $call]
+    }
+    set points {1.0}
+    lappend messages [catch {measure::find_setting cube 0.0 1.0 0.5 10 1.0 points}]
+    set points {1.0 abc}
+    lappend messages [catch {measure::find_setting cube 0.0 1.0 0.5 10 1.0 points}]
+} -result {1 1 1 1 1 1 1}
 
 # ============================================================================
 # Garbled and missing lists
