@@ -20,6 +20,7 @@ vinn    srcn  tonen dc 0 sin(0 -0.125 10meg)
 .control
 set wr_singlescale
 set wr_vecnames
+save OUTP OUTN
 tran 0.1n 2u 0 0.4n
 let vout = v(OUTP) - v(OUTN)
 wrdata @RUN@.txt vout
