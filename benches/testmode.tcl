@@ -18,20 +18,40 @@ set rise   0.2e-6
 set start  [expr {$rise + 2e-6}]
 set stop   [expr {$rise + 3e-6}]
 
-# The 50 Ohm sources' thermal noise starts the oscillation, as a seeded
-# Gaussian sequence: 4kTR over the 500 MHz band of 1 ns samples.
+# The 50 Ohm sources' thermal noise starts the oscillation: 4kTR over the
+# 500 MHz band of 1 ns samples, as a Gaussian kick of fixed seed for the
+# first 50 ns after TEST rises and zero after it. A source that went on
+# stepping would hold the whole transient to 1 ns steps.
 set sigma [expr {sqrt(4 * 1.380649e-23 * (273.15 + [bench::told TEMP]) * 50 / (2 * 1e-9))}]
+expr {srand(1)}
 
+proc gaussian {} {
+    expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}
+}
+
+proc kick {rise sigma} {
+    set points [list 0 0 $rise 0]
+    for {set step 1} {$step <= 50} {incr step} {
+        lappend points [format %.4e [expr {$rise + $step * 1e-9}]] [format %.4e [expr {$sigma * [gaussian]}]]
+    }
+    lappend points [format %.4e [expr {$rise + 51e-9}]] 0
+    return "pwl($points)"
+}
+
+# Only the measured nodes are saved. A maximum step of 0.5 ns keeps fosc
+# within 0.1 percent of a 0.25 ns run at tt, where 1 ns moved it by up to
+# 0.22 percent.
 set body {
 .param vtune_set=@VTUNE@
 vvdd    VDD  0 dc {vdd}
 vtest   TEST 0 dc 0 pwl(0 0 @RISE@ 0 @RISEEND@ {vdd})
-vinp    srcp cm dc 0 trrandom(2 1n 0 @SIGMA@ 0)
-vinn    srcn cm dc 0 trrandom(2 1n 0 @SIGMA@ 0)
+vinp    srcp cm dc 0 @KICKP@
+vinn    srcn cm dc 0 @KICKN@
 
 .control
 set wr_singlescale
 set wr_vecnames
+save SLICE xdut.v2p xdut.v2n xdut.v3p xdut.v3n
 tran 0.1n @STOP@ 0 0.5n
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let v3 = v(xdut.v3p) - v(xdut.v3n)
@@ -47,7 +67,7 @@ dict for {target setting} [bench::settings {15 30}] {
     bench::figure fc${target}_mhz $fc
 
     set deck [string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \
-        @SIGMA@ $sigma @STOP@ [expr {$stop + 0.1e-6}]] $body]
+        @KICKP@ [kick $rise $sigma] @KICKN@ [kick $rise $sigma] @STOP@ [expr {$stop + 0.1e-6}]] $body]
     lassign [bench::simulate test "rangmc test oscillation at the $target MHz setting" $deck] name
     set data [bench::table $name]
     set time [lindex [dict values $data] 0]
