@@ -11,6 +11,7 @@ namespace eval measure {
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
     variable settingTolerance 5e-4
+    variable settingFlat      1e-5
     variable pi               3.14159265358979323846
 }
 
@@ -693,9 +694,10 @@ proc measure::spread {values} {
 # ============================================================================
 
 # The argument in [lo, hi] at which a monotonic function reaches the target,
-# by secant steps on log(value/target). Once the target is bracketed, a step
-# that would leave the bracket is replaced by regula falsi with the Illinois
-# correction, or by bisection. The command prefix is called with the
+# by secant steps on log(value/target). Once the target is bracketed,
+# inverse quadratic interpolation through three values comes first, and a
+# step that would leave the bracket is replaced by regula falsi with the
+# Illinois correction, or by bisection. The command prefix is called with the
 # argument appended and returns a positive value, or below or above where
 # the value lies on that side of the target at a size it does not give. A
 # side gives no slope, so a bracket with a side at both ends is bisected.
@@ -830,19 +832,7 @@ proc measure::find_setting {command lo hi target count slope {pointsVar ""}} {
 
         # A secant step from the two values nearest the target, or a step of
         # SLOPE from a single value
-        set numbers [lsort -real -index 1 [lmap x $xs y $logs {
-            if {$y eq ""} continue
-            list $x [expr {abs($y)}] $y
-        }]]
-        set next ""
-        if {[llength $numbers] >= 2} {
-            lassign [lindex $numbers 0] x0 - y0
-            lassign [lindex $numbers 1] x1 - y1
-            set next [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
-        } elseif {[llength $numbers] == 1} {
-            lassign [lindex $numbers 0] x0 - y0
-            set next [expr {$x0 - $y0 / $slope}]
-        }
+        set next [secant_step $xs $logs $slope]
         if {$next ne ""} {
             set next [expr {min(max($next, double($lo)), double($hi))}]
             if {[lsearch -exact -real $xs $next] >= 0} {
@@ -853,22 +843,104 @@ proc measure::find_setting {command lo hi target count slope {pointsVar ""}} {
             }
         }
 
-        # Otherwise an end not called yet, the one towards the target first
+        # Otherwise halfway from the last point to the end towards the target,
+        # or that end itself once the gap is a quarter of the range. Which end
+        # lies towards the target is judged from SLOPE until the values show
+        # it, so the other end follows only then.
         if {$next eq ""} {
-            set order [expr {[lindex $signs 0] * $slope < 0 ? [list $hi $lo] : [list $lo $hi]}]
-            foreach end $order {
-                if {[lsearch -exact -real $xs $end] < 0} {
-                    set next $end
-                    break
+            set way [expr {$direction ne "" ? $direction : ($slope > 0 ? 1 : -1)}]
+            set upward [expr {[lindex $signs 0] * $way < 0}]
+            foreach end [expr {$upward ? [list $hi $lo] : [list $lo $hi]}] {
+                if {[lsearch -exact -real $xs $end] >= 0} {
+                    if {$direction ne ""} {
+                        return ""
+                    }
+                    continue
                 }
+                set last [expr {$end == $hi ? [lindex $xs end] : [lindex $xs 0]}]
+                if {abs($end - $last) > 0.25 * $span} {
+                    set next [expr {0.5 * ($last + $end)}]
+                } else {
+                    set next $end
+                }
+                break
             }
         }
     }
 }
 
+# Secant step from the value nearest the target and the next nearest whose
+# log differs by more than settingFlat, or a step of SLOPE from a single
+# value. "" where no value is known, or where the values stand still.
+proc measure::secant_step {xs logs slope} {
+    variable settingFlat
+    set numbers [lsort -real -index 1 [lmap x $xs y $logs {
+        if {$y eq ""} continue
+        list $x [expr {abs($y)}] $y
+    }]]
+    if {[llength $numbers] == 0} {
+        return ""
+    }
+    lassign [lindex $numbers 0] x0 - y0
+    if {[llength $numbers] == 1} {
+        return [expr {$x0 - $y0 / $slope}]
+    }
+    foreach number [lrange $numbers 1 end] {
+        lassign $number x1 - y1
+        if {abs($y1 - $y0) > $settingFlat} {
+            return [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    return ""
+}
+
+# Inverse quadratic interpolation through the three values nearest the
+# target whose logs differ by more than settingFlat, or ""
+proc measure::quadratic_step {xs logs} {
+    variable settingFlat
+    set numbers [lsort -real -index 1 [lmap x $xs y $logs {
+        if {$y eq ""} continue
+        list $x [expr {abs($y)}] $y
+    }]]
+    set chosen {}
+    foreach number $numbers {
+        set distinct 1
+        foreach other $chosen {
+            if {abs([lindex $number 2] - [lindex $other 2]) <= $settingFlat} {
+                set distinct 0
+            }
+        }
+        if {$distinct} {
+            lappend chosen $number
+        }
+        if {[llength $chosen] == 3} {
+            break
+        }
+    }
+    if {[llength $chosen] < 3} {
+        return ""
+    }
+    set next 0.0
+    foreach point $chosen {
+        lassign $point x - y
+        set term $x
+        foreach other $chosen {
+            set yo [lindex $other 2]
+            if {$other ne $point} {
+                set term [expr {$term * $yo / ($yo - $y)}]
+            }
+        }
+        set next [expr {$next + $term}]
+    }
+    return $next
+}
+
 # Rising (1), falling (-1) or not known (""). The signs along the arguments
-# may change once, and the known logs must run the same way.
+# may change once, and the known logs must run the same way. Logs within
+# settingFlat of each other count as equal, since a cutoff can stand still
+# at an end of the tuning range with nothing but numerical noise on it.
 proc measure::check_order {xs signs logs} {
+    variable settingFlat
     set direction ""
     set changes 0
     foreach s0 [lrange $signs 0 end-1] s1 [lrange $signs 1 end] {
@@ -879,12 +951,12 @@ proc measure::check_order {xs signs logs} {
     }
     set previous ""
     foreach y $logs {
-        if {$y eq ""} {
+        if {$y eq "" || ($previous ne "" && abs($y - $previous) <= $settingFlat)} {
             continue
         }
         if {$previous ne ""} {
-            set way [expr {$y > $previous ? 1 : ($y < $previous ? -1 : 0)}]
-            if {$way == 0 || ($direction ne "" && $way != $direction)} {
+            set way [expr {$y > $previous ? 1 : -1}]
+            if {$direction ne "" && $way != $direction} {
                 set changes 2
             }
             set direction $way
@@ -901,12 +973,12 @@ proc measure::check_order {xs signs logs} {
     return $direction
 }
 
-# Next argument inside the bracket from xs(i) to xs(i+1): a secant step from
-# the two logs nearest zero, or a step of SLOPE from a single log, where it
-# lands inside. Otherwise regula falsi between the ends where both have a
-# log, in which an end kept for a second time in a row has its log halved
-# (Illinois), and halved again each further time. Otherwise, and whenever
-# two steps have not halved the bracket, bisection.
+# Next argument inside the bracket from xs(i) to xs(i+1): an inverse
+# quadratic step, else a secant step, where it lands inside. Otherwise
+# regula falsi between the ends where both have a log, in which an end kept
+# for a second time in a row has its log halved (Illinois), and halved again
+# each further time. Otherwise, and whenever two steps have not halved the
+# bracket, bisection.
 proc measure::bracket_step {xs logs i slope stateVar} {
     upvar 1 $stateVar state
     set a [lindex $xs $i]
@@ -932,19 +1004,10 @@ proc measure::bracket_step {xs logs i slope stateVar} {
     set widths [lrange [concat [dict get $state widths] [expr {$b - $a}]] end-2 end]
     dict set state widths $widths
 
-    # Secant
-    set numbers [lsort -real -index 1 [lmap x $xs y $logs {
-        if {$y eq ""} continue
-        list $x [expr {abs($y)}] $y
-    }]]
-    set next ""
-    if {[llength $numbers] >= 2} {
-        lassign [lindex $numbers 0] x0 - y0
-        lassign [lindex $numbers 1] x1 - y1
-        set next [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
-    } elseif {[llength $numbers] == 1} {
-        lassign [lindex $numbers 0] x0 - y0
-        set next [expr {$x0 - $y0 / $slope}]
+    # Inverse quadratic, else secant
+    set next [quadratic_step $xs $logs]
+    if {!($next ne "" && $next > $a && $next < $b)} {
+        set next [secant_step $xs $logs $slope]
     }
 
     # Illinois

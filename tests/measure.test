@@ -942,6 +942,11 @@ proc steppedCutoff {x} {
 proc humpCutoff {x} {
     expr {12.0 + 6.0 * sin(1.4 * $x)}
 }
+# Rises to a plateau of 43 MHz, from about 2.65 V up, with noise of 1e-7
+proc plateauCutoff {x} {
+    set rising [expr {4.5 + 39.57 / (1.0 + exp(-($x - 2.05) / 0.18))}]
+    expr {min($rising, 43.0) * (1.0 + 1e-7 * sin(1e4 * $x))}
+}
 proc cube {x} {
     expr {$x * $x * $x}
 }
@@ -1022,22 +1027,32 @@ test find_setting-1.5 {earlier values seed the next search and gain its own} -bo
         [expr {[dict size $points] > $before}] [dict exists $points $x]
 } -result {1 1 1 1}
 
-test find_setting-1.6 {target above the range gives no value} -body {
+test find_setting-1.6 {plateau at the top of the range} -body {
+    set ::calls 0
+    set x [measure::find_setting {banded plateauCutoff 30} 0.0 3.3 30 12 $hint]
+    set found [list [expr {[settingMiss plateauCutoff 30 $x] <= 5e-4}] [expr {$::calls <= 8}]]
+    foreach target {43.5 50} {
+        lappend found [measure::find_setting [list banded plateauCutoff $target] 0.0 3.3 $target 12 $hint]
+    }
+    set found
+} -result {1 1 {} {}}
+
+test find_setting-1.7 {target above the range gives no value} -body {
     set ::calls 0
     list [measure::find_setting {banded smoothCutoff 60} 0.0 3.3 60 12 $hint] [expr {$::calls <= 4}]
 } -result {{} 1}
 
-test find_setting-1.7 {target below the range gives no value} -body {
+test find_setting-1.8 {target below the range gives no value} -body {
     set ::calls 0
     list [measure::find_setting {banded smoothCutoff 4} 0.0 3.3 4 12 $hint] [expr {$::calls <= 4}]
 } -result {{} 1}
 
-test find_setting-1.8 {falling cutoff out of range gives no value} -body {
+test find_setting-1.9 {falling cutoff out of range gives no value} -body {
     list [measure::find_setting {banded fallingCutoff 70} 0.0 3.3 70 12 $hint] \
         [measure::find_setting {sideOnly fallingCutoff 5} 0.0 3.3 5 12 $hint]
 } -result {{} {}}
 
-test find_setting-1.9 {nearest of two values within tolerance, in both orders} -body {
+test find_setting-1.10 {nearest of two values within tolerance, in both orders} -body {
     set ::calls 0
     set first {1.0 15.006 2.0 14.999}
     set second {1.0 14.999 2.0 15.006}
@@ -1045,7 +1060,7 @@ test find_setting-1.9 {nearest of two values within tolerance, in both orders} -
         [measure::find_setting {banded smoothCutoff 15} 0.0 3.3 15 12 $hint second] $::calls
 } -result {2.0 1.0 0}
 
-test find_setting-1.10 {command prefix gets the argument appended} -body {
+test find_setting-1.11 {command prefix gets the argument appended} -body {
     measure::find_setting {::tcl::mathop::* 2.0} 0.0 4.0 5.0 12 1.0
 } -match absolute -result {2.5 2e-3}
 
@@ -1097,11 +1112,17 @@ test find_setting-2.8 {logs against the sides fail} -body {
     measure::check_order {0 1 2} {-1 -1 1} {-0.1 -0.3 {}}
 } -returnCodes error -match glob -result {*not monotonic*}
 
-test find_setting-2.9 {equal logs fail} -body {
-    measure::check_order {0 1} {-1 -1} {-0.1 -0.1}
+test find_setting-2.9 {logs that stand still within the noise pass} -body {
+    list [measure::check_order {0 1 2} {-1 -1 -1} {-0.1 -0.1 -0.1}] \
+        [measure::check_order {0 1 2} {-1 1 1} {{} 0.2 0.199995}] \
+        [measure::check_order {0 1 2} {-1 1 1} {{} 0.2 0.20001}]
+} -result {{} 1 1}
+
+test find_setting-2.10 {a fall past the noise fails} -body {
+    measure::check_order {0 1 2} {-1 1 1} {{} 0.2 0.1999}
 } -returnCodes error -match glob -result {*not monotonic*}
 
-test find_setting-2.10 {sides alone never give a value, so the search fails} -body {
+test find_setting-2.11 {sides alone never give a value, so the search fails} -body {
     measure::find_setting {sideOnly smoothCutoff 15} 0.0 3.3 15 100 $hint
 } -returnCodes error -match glob -result {*steps over 15*}
 
