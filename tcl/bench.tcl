@@ -148,12 +148,14 @@ proc bench::cutoff_at {vtune} {
     return [expr {[measure::cutoff [dict get $data freq] [dict get $data gain]] / 1e6}]
 }
 
-# Cutoff in MHz at one VTUNE from a sweep of target/200 to 2 target, or
-# below or above where it lies outside. ngspice solves the operating point
-# again for every ac command, so one sweep that holds fc/100 costs less than
-# a separate low-frequency point.
+# Cutoff in MHz at one VTUNE, or below or above where it lies outside a
+# tenth to four times the target. The sweep runs from target/1000, so that
+# fc/100 lies inside, to 4 target. AC points cost about 2 ms each against
+# about 3 s for loading the deck and solving the operating point, which
+# ngspice repeats for every ac command, so one wide sweep is the cheapest way
+# to give the search a value wherever it steps.
 proc bench::band_cutoff {target_mhz vtune} {
-    set data [response $vtune 100 [expr {$target_mhz * 5e3}] [expr {$target_mhz * 2e6}]]
+    set data [response $vtune 100 [expr {$target_mhz * 1e3}] [expr {$target_mhz * 4e6}]]
     set fc [measure::band_cutoff [dict get $data freq] [dict get $data gain]]
     if {$fc in {below above}} {
         return $fc
