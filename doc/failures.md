@@ -48,12 +48,16 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
+10. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 509 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
+
 ## 4. Measurement procedures
 
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.
 2. **Silent missing vector.** `print v(missing)` only warns in ngspice 45, so a figure can vanish. That warning is an error in the ngspice runner.
 3. **Wrong kit picked up.** With the kit's start-up file and PDK left at another kit, ngspice cannot load the device libraries. PDK is set to ihp-sg13g2, and such a run fails.
 4. **K spread read the wrong log.** tools/kspread.tcl looked for run.log in each sample folder, but a command bench writes its figures to command.log, so the first make kspread ran the ten samples and then stopped. The tool now reads command.log, and `--reuse` reads the sample folders of that run again without running them.
+
+5. **Setting search settled on a wrong VTUNE.** measure::bisect ran a fixed count of full AC sweeps from 10 kHz to 1 GHz, about 14 for each setting, and returned the nearest VTUNE it had tried with no tolerance, so a step in the cutoff across the target would have given, for example, a 13 MHz setting for 15 MHz with no error (design review, section 4, W8). measure::find_setting now takes secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target at 100 points a decade. It returns only a VTUNE whose own sweep puts fc within 0.05 percent of the target, and fails when its count of 10 runs is spent, when its bracket closes on a step, or when the cutoffs come out of order. The ac bench also fails when its fine sweep at the setting puts fc more than 0.2 percent off. At tt on the extracted gm a setting took 3 to 5 AC runs, and the CPU time fell from 392 s to 173 s for ac (three temperatures), from 211 s to 123 s for noise and from 288 s to 196 s for im3. The first version treated a cutoff that stands still within 1e-7 at the top of the tuning range (44.07 MHz from VTUNE = 3.09 V to 3.3 V at tt and -40 C) as out of order and stopped the noise bench. Cutoffs within 1e-5 in log now count as equal.
 
 ## 5. Drawn gm
 
