@@ -48,7 +48,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
-10. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 509 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
+10. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 511 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
 
 ## 4. Measurement procedures
 
