@@ -20,13 +20,15 @@ vinn    srcn  tonen dc 0 sin(0 -0.125 10meg)
 .control
 set wr_singlescale
 set wr_vecnames
+save OUTP OUTN
 tran 0.1n 2u 0 0.4n
 let vout = v(OUTP) - v(OUTN)
 wrdata @RUN@.txt vout
 .endc
 }
 
-dict for {target vtune} [bench::settings {15 30}] {
+dict for {target setting} [bench::settings {15 30}] {
+    lassign $setting vtune
     lassign [bench::simulate im3 "rangmc two tones at the $target MHz setting" \
         [string map [list @VTUNE@ $vtune] $body]] name
     set data [bench::table $name]

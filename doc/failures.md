@@ -51,6 +51,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. It recurred once on the netlist with the resistors' contact heads kept, where every node voltage written at the stop is NaN after the kit's resistor model warned of three rppd segments of G3b beyond its vmax, so the solution diverged during the nodes' fast recovery. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm.
 
+11. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 511 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
+
 ## 4. Measurement procedures
 
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.
@@ -59,6 +61,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 4. **K spread read the wrong log.** tools/kspread.tcl looked for run.log in each sample folder, but a command bench writes its figures to command.log, so the first make kspread ran the ten samples and then stopped. The tool now reads command.log, and `--reuse` reads the sample folders of that run again without running them.
 5. **Repeated noise generator names.** The kit's PSP models print their flicker source twice under one name, the first time as zero. The noise bench kept the last value of a name, which was right only because the zero came first. measure::noise_summary sums a repeated name in power, and is tested with the repeats in both orders.
 6. **Gain from peak-to-peak values.** The function bench took its gain from the peak-to-peak output and input, so an oscillation riding on a weak 2 MHz tone could pass. The gain is now a single-bin DFT over four whole periods, and the rms of what the fitted sine leaves is printed beside it and bounded by the row function_residual.
+
+5. **Setting search settled on a wrong VTUNE.** measure::bisect ran a fixed count of full AC sweeps from 10 kHz to 1 GHz, about 14 for each setting, and returned the nearest VTUNE it had tried with no tolerance, so a step in the cutoff across the target would have given, for example, a 13 MHz setting for 15 MHz with no error (design review, section 4, W8). measure::find_setting now takes secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target at 100 points a decade. It returns only a VTUNE whose own sweep puts fc within 0.05 percent of the target, and fails when its count of 10 runs is spent, when its bracket closes on a step, or when the cutoffs come out of order. The ac bench also fails when its fine sweep at the setting puts fc more than 0.2 percent off. At tt on the extracted gm a setting took 3 to 5 AC runs, and the CPU time fell from 392 s to 173 s for ac (three temperatures), from 211 s to 123 s for noise and from 288 s to 196 s for im3. The first version treated a cutoff that stands still within 1e-7 at the top of the tuning range (44.07 MHz from VTUNE = 3.09 V to 3.3 V at tt and -40 C) as out of order and stopped the noise bench. Cutoffs within 1e-5 in log now count as equal.
 
 ## 5. Drawn gm
 
