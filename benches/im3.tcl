@@ -7,7 +7,9 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 bench::anchor
 
 # Each tone is 250 mV peak differential. The window is one whole microsecond
-# after 1 us of settling, so 8, 9, 10 and 11 MHz all fit whole periods.
+# after 0.5 us of settling, so 8, 9, 10 and 11 MHz all fit whole periods. The
+# slowest pole decays in about 40 ns, and at tt the figures agree within
+# 0.01 dB with a window after 1 us.
 set body {
 .param vtune_set=@VTUNE@
 vvdd    VDD   0 dc {vdd}
@@ -21,7 +23,7 @@ vinn    srcn  tonen dc 0 sin(0 -0.125 10meg)
 set wr_singlescale
 set wr_vecnames
 save OUTP OUTN
-tran 0.1n 2u 0 0.4n
+tran 0.1n 1.5u 0 0.4n
 let vout = v(OUTP) - v(OUTN)
 wrdata @RUN@.txt vout
 .endc
@@ -36,7 +38,7 @@ dict for {target setting} [bench::settings {15 30}] {
     set vout [dict get $data vout]
     set amplitudes {}
     foreach freq {9e6 10e6 8e6 11e6} {
-        lappend amplitudes [dict get [measure::tone $time $vout $freq 1e-6 2e-6] amplitude]
+        lappend amplitudes [dict get [measure::tone $time $vout $freq 0.5e-6 1.5e-6] amplitude]
     }
     bench::figure tone${target}_mv [expr {1000 * min([lindex $amplitudes 0], [lindex $amplitudes 1])}]
     bench::figure im3_${target}_dbc [measure::im3_dbc $amplitudes]

@@ -40,13 +40,17 @@ proc kick {rise sigma} {
 
 # Only the measured nodes are saved. A maximum step of 0.5 ns keeps fosc
 # within 0.1 percent of a 0.25 ns run at tt, where 1 ns moved it by up to
-# 0.22 percent.
+# 0.22 percent. The step, not the Newton tolerance, sets that accuracy, so
+# this transient runs at reltol 1e-3: at tt fosc moved by 0.003 percent from
+# reltol 1e-4, in 40 percent less time.
 set body {
 .param vtune_set=@VTUNE@
 vvdd    VDD  0 dc {vdd}
 vtest   TEST 0 dc 0 pwl(0 0 @RISE@ 0 @RISEEND@ {vdd})
 vinp    srcp cm dc 0 @KICKP@
 vinn    srcn cm dc 0 @KICKN@
+
+.options reltol=1e-3
 
 .control
 set wr_singlescale
