@@ -100,4 +100,4 @@ foreach vtune [list 0 [bench::vdd]] {
         lappend margins $margin
     }
 }
-bench::figure pm_min_deg [tcl::mathfunc::min {*}$margins]
+bench::figure pm_min_deg [measure::least $margins]

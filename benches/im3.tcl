@@ -40,6 +40,6 @@ dict for {target setting} [bench::settings {15 30}] {
     foreach freq {9e6 10e6 8e6 11e6} {
         lappend amplitudes [dict get [measure::tone $time $vout $freq 0.5e-6 1.5e-6] amplitude]
     }
-    bench::figure tone${target}_mv [expr {1000 * min([lindex $amplitudes 0], [lindex $amplitudes 1])}]
+    bench::figure tone${target}_mv [expr {1000 * [measure::least [lrange $amplitudes 0 1]]}]
     bench::figure im3_${target}_dbc [measure::im3_dbc $amplitudes]
 }

@@ -147,5 +147,5 @@ foreach {vtune cvcm opened} $runs {
         dict lappend worst $loop $margin
     }
 }
-bench::figure pm_follower_deg [tcl::mathfunc::min {*}[dict get $worst follower]]
-bench::figure pm_cmfb_deg [tcl::mathfunc::min {*}[dict get $worst cmfb]]
+bench::figure pm_follower_deg [measure::least [dict get $worst follower]]
+bench::figure pm_cmfb_deg [measure::least [dict get $worst cmfb]]

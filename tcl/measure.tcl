@@ -7,7 +7,7 @@ namespace eval measure {
     namespace export read_table interp interp_log crossings gain_db_at \
         cutoff ripple attenuation tone tone_residual im3_dbc edge_frequency \
         peak_swing mean tian_loop_gain phase_margin noise_rms noise_summary \
-        noise_devices find_setting band_cutoff spread largest printed_figures
+        noise_devices find_setting band_cutoff spread least largest printed_figures
 
     variable cutoffIterations 50
     variable cutoffTolerance  1e-6
@@ -844,6 +844,25 @@ proc measure::spread {values} {
         set sum [expr {$sum + ($value - $mean) ** 2}]
     }
     return [dict create mean $mean sigma [expr {sqrt($sum / ([llength $values] - 1))}]]
+}
+
+# ============================================================================
+# Least value
+# ============================================================================
+
+# The least of a list of numbers, as a worst margin
+proc measure::least {values} {
+    if {[llength $values] == 0} {
+        error "measure::least: no values"
+    }
+    check_numbers measure::least values $values
+    set result [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$value < $result} {
+            set result $value
+        }
+    }
+    return $result
 }
 
 # ============================================================================
