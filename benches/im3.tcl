@@ -29,10 +29,20 @@ wrdata @RUN@.txt vout
 .endc
 }
 
-dict for {target setting} [bench::settings {15 30}] {
+# The two settings' transients run side by side
+set settings [bench::settings {15 30}]
+set decks {}
+dict for {target setting} $settings {
     lassign $setting vtune
-    lassign [bench::simulate im3 "rangmc two tones at the $target MHz setting" \
-        [string map [list @VTUNE@ $vtune] $body]] name
+    lappend decks [list "rangmc two tones at the $target MHz setting" \
+        [string map [list @VTUNE@ $vtune] $body]]
+}
+if {[llength $decks] == 0} {
+    exit 0
+}
+set names [bench::simulate_together im3 $decks]
+
+foreach {target setting} $settings name $names {
     set data [bench::table $name]
     set time [lindex [dict values $data] 0]
     set vout [dict get $data vout]

@@ -65,14 +65,23 @@ wrdata @RUN@.txt slice v2 v3
 }
 
 # The cutoff is the one that the search found at the setting, from a sweep
-# of 100 points a decade.
-dict for {target setting} [bench::settings {15 30}] {
+# of 100 points a decade. The two settings' transients run side by side.
+set settings [bench::settings {15 30}]
+set decks {}
+dict for {target setting} $settings {
+    lassign $setting vtune
+    lappend decks [list "rangmc test oscillation at the $target MHz setting" \
+        [string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \
+        @KICKP@ [kick $rise $sigma] @KICKN@ [kick $rise $sigma] @STOP@ [expr {$stop + 0.1e-6}]] $body]]
+}
+if {[llength $decks] == 0} {
+    exit 0
+}
+set names [bench::simulate_together test $decks]
+
+foreach {target setting} $settings name $names {
     lassign $setting vtune fc
     bench::figure fc${target}_mhz $fc
-
-    set deck [string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \
-        @KICKP@ [kick $rise $sigma] @KICKN@ [kick $rise $sigma] @STOP@ [expr {$stop + 0.1e-6}]] $body]
-    lassign [bench::simulate test "rangmc test oscillation at the $target MHz setting" $deck] name
     set data [bench::table $name]
     set time [lindex [dict values $data] 0]
 

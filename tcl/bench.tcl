@@ -108,6 +108,23 @@ proc bench::simulate {stem title body {harness ""}} {
     return [list $name $log]
 }
 
+# Runs several decks of one stem at once, each given as {title body}, and
+# returns their run names in order
+proc bench::simulate_together {stem decks} {
+    variable runs
+    set names {}
+    set texts {}
+    foreach entry $decks {
+        lassign $entry title body
+        incr runs
+        set name [format "%s_%02d" $stem $runs]
+        lappend names $name
+        lappend texts [deck $title [string map [list @RUN@ $name] $body]]
+    }
+    spice::run_together [told DIR] $names $texts
+    return $names
+}
+
 proc bench::table {name} {
     return [measure::drop_repeats [measure::read_table [file join [told DIR] $name.txt]]]
 }

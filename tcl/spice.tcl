@@ -33,30 +33,27 @@ namespace eval spice {
 # as NAME.log and is never copied to stdout, because the caller's stdout
 # carries figures only.
 proc spice::run {folder name text} {
+    return [lindex [run_together $folder [list $name] [list $text]] 0]
+}
+
+# Runs several decks of one folder at once, one ngspice each, and returns
+# their logs in order. Each run fails as spice::run would, after all have
+# ended.
+proc spice::run_together {folder names texts} {
     variable program
-    variable errorPatterns
 
-    if {[string trim $text] eq ""} {
-        error "spice::run: deck $name is empty"
+    if {[llength $names] == 0 || [llength $names] != [llength $texts]} {
+        error "spice::run_together: [llength $names] names for [llength $texts] decks"
     }
-    if {[file extension $name] eq ""} {
-        set deck "$name.cir"
-    } else {
-        set deck $name
-    }
-    set log "[file rootname $deck].log"
-    set logPath [file join $folder $log]
-
     set executable [auto_execok $program]
     if {$executable eq ""} {
-        error "spice::run: $program not found, deck $name was not run"
+        error "spice::run: $program not found, deck [lindex $names 0] was not run"
     }
-
     file mkdir $folder
-    set channel [open [file join $folder $deck] w]
-    puts -nonewline $channel $text
-    close $channel
-    file delete -force $logPath
+    set runs {}
+    foreach name $names text $texts {
+        lappend runs [prepare $folder $name $text]
+    }
 
     # One thread a run. The folder's .spiceinit or SPICE_USERINIT_DIR gives
     # the models.
@@ -66,9 +63,13 @@ proc spice::run {folder name text} {
         set threads $::env(OMP_NUM_THREADS)
     }
     set ::env(OMP_NUM_THREADS) 1
+    set channels {}
     try {
         cd $folder
-        set status [catch {exec {*}$executable -b $deck >& $log < /dev/null} message]
+        foreach run $runs {
+            lassign $run deck log
+            lappend channels [open "|[list {*}$executable -b $deck] >& [list $log]" w]
+        }
     } finally {
         cd $saved
         if {$hadThreads} {
@@ -77,6 +78,42 @@ proc spice::run {folder name text} {
             unset ::env(OMP_NUM_THREADS)
         }
     }
+
+    set results {}
+    foreach channel $channels {
+        set status [catch {close $channel} message]
+        lappend results [list $status $message]
+    }
+    set logs {}
+    foreach name $names run $runs result $results {
+        lassign $run deck log
+        lassign $result status message
+        lappend logs [check $name [file join $folder $log] $status $message]
+    }
+    return $logs
+}
+
+# Writes the deck and clears its old log; returns the deck's and log's names
+proc spice::prepare {folder name text} {
+    if {[string trim $text] eq ""} {
+        error "spice::run: deck $name is empty"
+    }
+    if {[file extension $name] eq ""} {
+        set deck "$name.cir"
+    } else {
+        set deck $name
+    }
+    set log "[file rootname $deck].log"
+    set channel [open [file join $folder $deck] w]
+    puts -nonewline $channel $text
+    close $channel
+    file delete -force [file join $folder $log]
+    return [list $deck $log]
+}
+
+# The log of an ended run, or an error where the run failed
+proc spice::check {name logPath status message} {
+    variable errorPatterns
 
     if {![file isfile $logPath]} {
         error "spice::run: deck $name left no log $logPath ($message)"

@@ -189,6 +189,30 @@ test run-2.11 {an operating point from the transient fallback fails} -setup {
     set spice::program $saved
 } -returnCodes error -match glob -result {*divider.log line 1*Transient op started*}
 
+test run_together-1.1 {two decks at once, logs in their order} -body {
+    set halves [string map {3k 1k} $divider]
+    lassign [spice::run_together [file join $scratch together] {quarter half} \
+        [list $divider $halves]] first second
+    list [dict get [spice::values $first] ratio] [dict get [spice::values $second] ratio] \
+        [lsort [glob -tails -directory [file join $scratch together] *.log]]
+} -result {0.75 0.5 {half.log quarter.log}}
+
+test run_together-2.1 {a failing deck among good ones fails and names its log} -body {
+    spice::run_together [file join $scratch together2] {good broken} [list $divider {broken
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+let x = v(nowhere)
+.endc
+.end
+}]
+} -returnCodes error -match glob -result {*broken.log*}
+
+test run_together-2.2 {names and decks of unequal count fail} -body {
+    spice::run_together [file join $scratch together3] {one two} [list $divider]
+} -returnCodes error -match glob -result {*2 names for 1 decks*}
+
 test run-2.9 {empty deck fails} -body {
     spice::run [file join $scratch empty] empty "  \n"
 } -returnCodes error -match glob -result {*deck empty is empty*}
