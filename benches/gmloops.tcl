@@ -88,10 +88,13 @@ set loops {
     cm  cmfb      vprobe_cm        cmout    1
 }
 
+set vtunes [list 0 [bench::vdd]]
+set decks {}
+foreach vtune $vtunes {
+    lappend decks [list "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n" {p n cm}]
+}
 set margins {}
-foreach vtune [list 0 [bench::vdd]] {
-    set sources "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n"
-    set results [bench::loop_margins gmloops $loops {p n cm} $sources $harness_copy]
+foreach vtune $vtunes results [bench::loop_margins gmloops $loops $decks $harness_copy] {
     foreach {probe loop source node unstable} $loops {
         set result [dict get $results $probe]
         set margin [dict get $result margin]

@@ -122,22 +122,26 @@ cvcm    VCM  0 @CVCM@
 
 # VTUNE reaches the gm cells' loops, which are opened at both of its ends.
 # gmbuf's tuning gate is tied off and the replica sits in bias, so the
-# buffer's two loops and the replica's are opened once, at VTUNE = 0 V. The
+# buffer's two loops and the replica's are opened once, at VTUNE = 0 V, where
+# the buffer's follower margin was the lower in the last whole run. The
 # replica drives the VCM pin, which is loaded with nothing and with 100 nF,
-# the ends of its range.
-set tuned {g1 g2 g3 g4 g5 g6 v1 v2 v3}
+# the ends of its range. The runs go side by side, the first split in two.
 set runs [list \
-    0            1e-18 [concat $tuned buf out replica] \
-    [bench::vdd] 1e-18 $tuned \
+    0            1e-18 {g1 g2 g3 g4 g5 g6 v1} \
+    0            1e-18 {v2 v3 buf out replica} \
+    [bench::vdd] 1e-18 {g1 g2 g3 g4 g5 g6 v1 v2 v3} \
     0            100n  replica]
 
 set kinds [dict create]
 foreach {name loop source node unstable} $probes {
     dict set kinds $name $loop
 }
-set worst {follower {} cmfb {}}
+set decks {}
 foreach {vtune cvcm opened} $runs {
-    set results [bench::loop_margins stab $probes $opened [sources $vtune $cvcm] $harness_copy]
+    lappend decks [list [sources $vtune $cvcm] $opened]
+}
+set worst {follower {} cmfb {}}
+foreach {vtune cvcm opened} $runs results [bench::loop_margins stab $probes $decks $harness_copy] {
     foreach probe $opened {
         set loop [dict get $kinds $probe]
         set result [dict get $results $probe]

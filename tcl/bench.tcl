@@ -110,7 +110,7 @@ proc bench::simulate {stem title body {harness ""}} {
 
 # Runs several decks of one stem at once, each given as {title body}, and
 # returns their run names in order
-proc bench::simulate_together {stem decks} {
+proc bench::simulate_together {stem decks {harness ""}} {
     variable runs
     set names {}
     set texts {}
@@ -119,7 +119,7 @@ proc bench::simulate_together {stem decks} {
         incr runs
         set name [format "%s_%02d" $stem $runs]
         lappend names $name
-        lappend texts [deck $title [string map [list @RUN@ $name] $body]]
+        lappend texts [deck $title [string map [list @RUN@ $name] $body] $harness]
     }
     spice::run_together [told DIR] $names $texts
     return $names
@@ -276,41 +276,47 @@ proc bench::probed_deck {path instances} {
 # parameters pv_NAME and pi_NAME, which are all zero here. SOURCES holds the
 # deck's supplies and inputs.
 
-# Phase margins of the probes OPENED, each as measure::phase_margin returns
-# it, from one ngspice run that sets each injection in turn with alter. The
-# operating point is the same for every injection, so one deck serves them
-# all and the netlist is read once.
-proc bench::loop_margins {stem probes opened sources harness} {
+# Phase margins of the probes opened in each run of RUNS, a list of
+# {sources opened}, as a list with one dictionary of probe and
+# measure::phase_margin's result for each run. A run is one ngspice that
+# sets each injection in turn with alter: the operating point is the same
+# for every injection, so one deck serves them all and the netlist is read
+# once. The runs go side by side.
+proc bench::loop_margins {stem probes runs harness} {
     set params {}
     set entries [dict create]
     foreach {name loop source node unstable} $probes {
         lappend params "pv_$name=0" "pi_$name=0"
         dict set entries $name [list $source $node $unstable]
     }
-    set steps {}
-    foreach probe $opened {
-        if {![dict exists $entries $probe]} {
-            return -code error "bench::loop_margins: no probe $probe"
-        }
-        lassign [dict get $entries $probe] source node
-        set current [regsub {^v\.} [regsub {vprobe_} $source iprobe_] i.]
-        foreach {kind on off} [list v $source "" i $current $source] {
-            if {$off ne ""} {
-                lappend steps "alter @$off\[acmag\] = 0"
+
+    set decks {}
+    foreach run $runs {
+        lassign $run sources opened
+        set steps {}
+        foreach probe $opened {
+            if {![dict exists $entries $probe]} {
+                return -code error "bench::loop_margins: no probe $probe"
             }
-            lappend steps "alter @$on\[acmag\] = 1" \
-                "ac dec 20 10k 10g" \
-                "let ret = v($node)" \
-                "let cur = i($source)" \
-                "let ret_re = real(ret)" \
-                "let ret_im = imag(ret)" \
-                "let cur_re = real(cur)" \
-                "let cur_im = imag(cur)" \
-                "wrdata @RUN@_${probe}_$kind.txt ret_re ret_im cur_re cur_im"
+            lassign [dict get $entries $probe] source node
+            set current [regsub {^v\.} [regsub {vprobe_} $source iprobe_] i.]
+            foreach {kind on off} [list v $source "" i $current $source] {
+                if {$off ne ""} {
+                    lappend steps "alter @$off\[acmag\] = 0"
+                }
+                lappend steps "alter @$on\[acmag\] = 1" \
+                    "ac dec 20 10k 10g" \
+                    "let ret = v($node)" \
+                    "let cur = i($source)" \
+                    "let ret_re = real(ret)" \
+                    "let ret_im = imag(ret)" \
+                    "let cur_re = real(cur)" \
+                    "let cur_im = imag(cur)" \
+                    "wrdata @RUN@_${probe}_$kind.txt ret_re ret_im cur_re cur_im"
+            }
+            lappend steps "alter @$current\[acmag\] = 0"
         }
-        lappend steps "alter @$current\[acmag\] = 0"
-    }
-    set body [string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
+        set body [string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
 .param @PARAMS@
 
 .control
@@ -319,18 +325,25 @@ set wr_vecnames
 @STEPS@
 .endc
 }]
-    lassign [simulate $stem "loops [join $opened {, }]" $sources$body $harness] name
-
-    set result [dict create]
-    foreach probe $opened {
-        set unstable [lindex [dict get $entries $probe] 2]
-        set voltage [table ${name}_${probe}_v]
-        set current [table ${name}_${probe}_i]
-        lassign [measure::tian_loop_gain \
-            [dict get $voltage ret_re] [dict get $voltage ret_im] \
-            [dict get $current cur_re] [dict get $current cur_im]] loop_re loop_im
-        dict set result $probe [measure::phase_margin [lindex [dict values $voltage] 0] \
-            $loop_re $loop_im $unstable]
+        lappend decks [list "loops [join $opened {, }]" $sources$body]
     }
-    return $result
+    set names [simulate_together $stem $decks $harness]
+
+    set results {}
+    foreach run $runs name $names {
+        lassign $run sources opened
+        set result [dict create]
+        foreach probe $opened {
+            set unstable [lindex [dict get $entries $probe] 2]
+            set voltage [table ${name}_${probe}_v]
+            set current [table ${name}_${probe}_i]
+            lassign [measure::tian_loop_gain \
+                [dict get $voltage ret_re] [dict get $voltage ret_im] \
+                [dict get $current cur_re] [dict get $current cur_im]] loop_re loop_im
+            dict set result $probe [measure::phase_margin [lindex [dict values $voltage] 0] \
+                $loop_re $loop_im $unstable]
+        }
+        lappend results $result
+    }
+    return $results
 }

@@ -81,7 +81,7 @@ The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's 
 
 ## 4. Use
 
-The main job runs every bench once at the typical corner, all side by side with one run folder each, and prints the table of rows:
+The main job runs every bench once at the typical corner, one run folder each and at most one bench a core, prints each bench as it ends, and finishes with the table of rows:
 
     make typical
 
@@ -89,7 +89,7 @@ The test command, which `.ci/run` calls, netlists the cells, builds and extracts
 
     make check
 
-`signoff` is the project's sign-off tool and must be installed (`signoff help`). `signoff run signoff/gm.toml` judges the drawn gm (DRC, LVS, its extraction and the row gm_loops). `signoff run signoff/rangmc.toml` runs the filter's benches at the corners of `signoff/rangmc.limits.toml` and holds each figure to the specification's limits. Only the last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The project also needs ngspice, xschem, Magic, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff` is the project's sign-off tool and must be installed (`signoff help`). `signoff run signoff/gm.toml` judges the drawn gm (DRC, LVS, its extraction and the row gm_loops). It lists gm alone, because a row of kind analog holds only on extracted netlists. The gmloops bench needs the bias cell, which is not drawn, so it reads bias's schematic netlist `build/netlist/bias.spice` itself as a fixture, fails when that file is missing, and says so in its output. `signoff run signoff/rangmc.toml` runs the filter's benches at the corners of `signoff/rangmc.limits.toml` and holds each figure to the specification's limits. Only the last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. The project also needs ngspice, xschem, Magic, tclsh and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 `make layout` builds `build/gds/gm.gds` from the Magic scripts in `layout/`, extracts it with `signoff extract layout/extract.toml gm`, and writes the simulated netlist `build/pex/gm.spice` with `tools/pex.tcl`. `make plot` remakes the layout picture `doc/gm_layout.png` with KLayout's Python module (`$PYTHON_EXE`); it is outside CI.
 
