@@ -29,13 +29,13 @@ wrdata @RUN@.txt vout
 .endc
 }
 
-# The two settings' transients run side by side
+# The two settings' transients run side by side, solved by KLU
 set settings [bench::settings {15 30}]
 set decks {}
 dict for {target setting} $settings {
     lassign $setting vtune
     lappend decks [list "rangmc two tones at the $target MHz setting" \
-        [string map [list @VTUNE@ $vtune] $body]]
+        [bench::klu][string map [list @VTUNE@ $vtune] $body]]
 }
 if {[llength $decks] == 0} {
     exit 0

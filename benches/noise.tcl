@@ -13,7 +13,8 @@ if {![dict exists $settings 30]} {
 lassign [dict get $settings 30] vtune
 
 # The summary count of 1 makes ngspice integrate every generator, so the
-# largest contributors can be listed.
+# largest contributors can be listed. The deck keeps ngspice's default
+# solver, Sparse, because its noise analysis refuses KLU.
 set body [bench::ac_sources $vtune]
 append body {
 .control

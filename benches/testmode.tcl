@@ -65,13 +65,14 @@ wrdata @RUN@.txt slice v2 v3
 }
 
 # The cutoff is the one that the search found at the setting, from a sweep
-# of 100 points a decade. The two settings' transients run side by side.
+# of 100 points a decade. The two settings' transients run side by side,
+# solved by KLU.
 set settings [bench::settings {15 30}]
 set decks {}
 dict for {target setting} $settings {
     lassign $setting vtune
     lappend decks [list "rangmc test oscillation at the $target MHz setting" \
-        [string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \
+        [bench::klu][string map [list @VTUNE@ $vtune @RISE@ $rise @RISEEND@ [expr {$rise + 1e-9}] \
         @KICKP@ [kick $rise $sigma] @KICKN@ [kick $rise $sigma] @STOP@ [expr {$stop + 0.1e-6}]] $body]]
 }
 if {[llength $decks] == 0} {

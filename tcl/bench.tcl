@@ -7,6 +7,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable runs 0
     variable nodeset ""
+    variable session ""
     variable cutoffs [dict create]
 }
 
@@ -92,6 +93,20 @@ wrnodev @RUN@.ic
     if {$count < 10} {
         return -code error "$name.ic holds $count node voltages"
     }
+    # KLU (bench::klu) refuses a nodeset on a node that has no entry of its
+    # own in the matrix, and spice::run then fails the run. Three such nodes
+    # were seen, and none needs a nodeset: the harness's cm and tuneset,
+    # which only ideal sources touch, and rmid, the midpoint of gmbuf's (and
+    # gm's) resistor pair, which only the two resistors touch.
+    regsub -all -line {^\.nodeset v\((cm|tuneset|[^)]*\.rmid)\) = .*\n} $text {} text
+    # ngspice clears each nodeset's row against every node at each Newton
+    # step of the operating point, which cost 1.5 ms a nodeset and op at tt,
+    # most of the op's time. The kit resistors' thermal nodes (dt, held at
+    # 0 V with self-heating off) and the MIM capacitors' inner nodes (.1,
+    # at their plate) were 440 of the 1026 nodesets; without them the op
+    # took the same 21 steps to the same node voltages in 43 percent less
+    # time (stab deck at tt, 27 C).
+    regsub -all -line {^\.nodeset v\([^)]*\.(dt|1)\) = .*\n} $text {} text
     set nodeset [file join [told DIR] $name.nodeset]
     set handle [open $nodeset w]
     puts -nonewline $handle $text
@@ -133,6 +148,18 @@ proc bench::table {name} {
 # AC response
 # ----------------------------------------------------------------------------
 
+# The decks that start from an operating point solve with KLU, which gave
+# the same loop gains to all nine printed digits (stab at tt, 27 C) and the
+# same test-mode frequency to 0.001 percent as ngspice's default Sparse, in
+# less time (19 percent less for the test-mode transient at tt, a third less
+# for the stab decks). ngspice's noise analysis refuses KLU,
+# so the noise deck keeps Sparse, and so do the supply ramps from 0 V: from
+# zero supply, KLU fell to steps of 0.25 ns and had not reached 0.7 us of the
+# 3 us ramp after 300 s, where Sparse took 10 s.
+proc bench::klu {} {
+    return ".options klu"
+}
+
 # Supply, TEST low and a differential AC input of 1 V at one VTUNE
 proc bench::ac_sources {vtune} {
     return [string map [list @VTUNE@ $vtune] {
@@ -144,18 +171,35 @@ vinn    srcn cm dc 0 ac -0.5
 }]
 }
 
+# The AC responses of a bench come from one ngspice session on the filter
+# (spice::open_session), opened at the first response. Each response sets
+# the harness's VTUNE source with alter and solves the operating point again
+# from the supply ramp's nodesets, as a deck of its own would.
+proc bench::ac_session {} {
+    variable session
+    variable runs
+    if {$session eq ""} {
+        incr runs
+        set name [format "acsession_%02d" $runs]
+        set session [spice::open_session [told DIR] $name \
+            [deck "rangmc AC responses, VTUNE set by alter" "[klu][ac_sources 0]"]]
+        spice::session_step session {{set wr_singlescale} {set wr_vecnames}}
+    }
+    return $session
+}
+
 # Differential gain in dB at one VTUNE, 10 kHz to 1 GHz unless told
 proc bench::response {vtune {points 100} {start 10k} {stop 1g}} {
-    set body [ac_sources $vtune][string map [list @POINTS@ $points @START@ $start @STOP@ $stop] {
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec @POINTS@ @START@ @STOP@
-let gain = db(v(OUTP) - v(OUTN))
-wrdata @RUN@.txt gain
-.endc
-}]
-    lassign [simulate ac "rangmc response at VTUNE = $vtune V" $body] name
+    variable session
+    variable runs
+    ac_session
+    incr runs
+    set name [format "ac_%02d" $runs]
+    spice::session_step session [list \
+        "alter @vtune\[dc\] = $vtune" \
+        "ac dec $points $start $stop" \
+        "let gain = db(v(OUTP) - v(OUTN))" \
+        "wrdata $name.txt gain"]
     set data [table $name]
     return [dict create freq [lindex [dict values $data] 0] gain [dict get $data gain]]
 }
@@ -168,9 +212,9 @@ proc bench::cutoff_at {vtune} {
 # Cutoff in MHz at one VTUNE, or below or above where it lies outside a
 # tenth to four times the target. The sweep runs from target/1000, so that
 # fc/100 lies inside, to 4 target. AC points cost about 2 ms each against
-# about 3 s for loading the deck and solving the operating point, which
-# ngspice repeats for every ac command, so one wide sweep is the cheapest way
-# to give the search a value wherever it steps.
+# about 1 s for the operating point, which ngspice solves again for every ac
+# command, so one wide sweep is the cheapest way to give the search a value
+# wherever it steps.
 proc bench::band_cutoff {target_mhz vtune} {
     set data [response $vtune 100 [expr {$target_mhz * 1e3}] [expr {$target_mhz * 4e6}]]
     set fc [measure::band_cutoff [dict get $data freq] [dict get $data gain]]
@@ -316,7 +360,7 @@ proc bench::loop_margins {stem probes runs harness} {
             }
             lappend steps "alter @$current\[acmag\] = 0"
         }
-        set body [string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
+        set body [klu][string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
 .param @PARAMS@
 
 .control

@@ -10,9 +10,11 @@ namespace eval spice {
 
     # Log lines that void a run. print only warns about a vector
     # that does not exist, so that warning is an error here. An operating
-    # point found by the transient fallback can hold a latched filter.
+    # point found by the transient fallback can hold a latched filter. KLU
+    # only warns where it drops a nodeset that has no matrix entry.
     variable errorPatterns {
         {Transient op started}
+        {KLU mode cannot create a new element}
         {Error}
         {error:}
         {(?i)timestep too small}
@@ -136,6 +138,105 @@ proc spice::check {name logPath status message} {
         }
     }
     return $logText
+}
+
+# ============================================================================
+# Sessions
+# ============================================================================
+# A session is one ngspice in pipe mode on one deck, which takes commands on
+# its stdin: the deck is read and its devices set up once for many analyses,
+# where a batch run pays about 2.7 s for that at every deck. Each step sends
+# its commands and an echo of a marker, and reads ngspice's output up to the
+# marker into NAME.log beside the deck. A log line that voids a run, or an
+# ngspice that ends before the marker, fails the step. A session is a
+# dictionary: channel, name, log path and step count.
+
+proc spice::open_session {folder name text} {
+    variable program
+    set executable [auto_execok $program]
+    if {$executable eq ""} {
+        error "spice::open_session: $program not found, deck $name was not run"
+    }
+    file mkdir $folder
+    lassign [prepare $folder $name $text] deck log
+
+    set saved [pwd]
+    set hadThreads [info exists ::env(OMP_NUM_THREADS)]
+    if {$hadThreads} {
+        set threads $::env(OMP_NUM_THREADS)
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    try {
+        cd $folder
+        set channel [open "|[list {*}$executable -p $deck] 2>@1" r+]
+    } finally {
+        cd $saved
+        if {$hadThreads} {
+            set ::env(OMP_NUM_THREADS) $threads
+        } else {
+            unset ::env(OMP_NUM_THREADS)
+        }
+    }
+    fconfigure $channel -buffering line
+    set session [dict create channel $channel name $name \
+        log [file join [file normalize $folder] $log] steps 0]
+    session_step session {}
+    return $session
+}
+
+# Sends COMMANDS, a list of ngspice commands, to the session held in the
+# caller's variable SESSIONVAR, and returns the output they gave
+proc spice::session_step {sessionVar commands} {
+    variable errorPatterns
+    upvar 1 $sessionVar session
+    set channel [dict get $session channel]
+    set name [dict get $session name]
+    set logPath [dict get $session log]
+    dict incr session steps
+    set marker "@@end_of_step_[dict get $session steps]"
+
+    if {[catch {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo $marker"
+    } message]} {
+        error "spice::session_step: ngspice of deck $name has ended ($message), see $logPath"
+    }
+
+    set output {}
+    set ended 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq $marker} {
+            set ended 1
+            break
+        }
+        lappend output $line
+    }
+    set handle [open $logPath a]
+    puts $handle [join $output \n]
+    close $handle
+    if {!$ended} {
+        catch {close $channel}
+        error "spice::session_step: ngspice of deck $name ended before step\
+            [dict get $session steps] was done, see $logPath"
+    }
+    foreach line $output {
+        foreach pattern $errorPatterns {
+            if {[regexp -- $pattern $line]} {
+                error "spice::session_step: deck $name failed at step\
+                    [dict get $session steps], see $logPath: [string trim $line]"
+            }
+        }
+    }
+    return [join $output \n]
+}
+
+# Ends the session's ngspice
+proc spice::close_session {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit}
+    catch {close $channel}
 }
 
 # ============================================================================

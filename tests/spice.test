@@ -189,6 +189,19 @@ test run-2.11 {an operating point from the transient fallback fails} -setup {
     set spice::program $saved
 } -returnCodes error -match glob -result {*divider.log line 1*Transient op started*}
 
+test run-2.12 {a nodeset that KLU drops fails the run} -setup {
+    set saved $spice::program
+    set spice::program [file join $scratch klu.sh]
+    set handle [open $spice::program w]
+    puts $handle "#!/bin/sh\necho 'ratio = 0.75'\necho \"Warning: The needed element doesn't exist in the matrix, but KLU mode cannot create a new element. Please specify an existing element for .nodeset\""
+    close $handle
+    file attributes $spice::program -permissions 0755
+} -body {
+    spice::run [file join $scratch klu] divider $divider
+} -cleanup {
+    set spice::program $saved
+} -returnCodes error -match glob -result {*divider.log line 2*KLU mode cannot create*}
+
 test run_together-1.1 {two decks at once, logs in their order} -body {
     set halves [string map {3k 1k} $divider]
     lassign [spice::run_together [file join $scratch together] {quarter half} \
@@ -227,6 +240,90 @@ print v(nowhere)
 }}
     expr {[pwd] eq $before}
 } -result 1
+
+# ============================================================================
+# sessions
+# ============================================================================
+
+set network {network
+* ============================================================================
+* network
+* Resistive divider with an AC source, for sessions
+* ============================================================================
+v1 in 0 dc 2 ac 1
+r1 in out 1k
+r2 out 0 3k
+c1 out 0 1n
+.end
+}
+
+test session-1.1 {steps with a changed source give each its own figures} -body {
+    set session [spice::open_session [file join $scratch session] network $network]
+    set first [spice::session_step session {op {let ratio = v(out) / v(in)} {echo "ratio = $&ratio"}}]
+    set second [spice::session_step session {{alter v1 dc = 4} op {echo "vout = $&v(out)"}}]
+    spice::close_session $session
+    list [dict get [spice::values $first] ratio] [dict get [spice::values $second] vout] \
+        [dict get $session steps]
+} -result {0.75 3 3}
+
+test session-1.2 {an AC step writes its table in the deck's folder} -body {
+    set folder [file join $scratch sessionac]
+    set session [spice::open_session $folder network $network]
+    spice::session_step session {{ac dec 10 1k 1meg} {let mag = mag(v(out))} {wrdata sweep.txt mag}}
+    spice::close_session $session
+    set handle [open [file join $folder sweep.txt]]
+    set first [lindex [split [read $handle] \n] 0]
+    close $handle
+    format %.4f [lindex $first 1]
+} -result 0.7500
+
+test session-1.3 {the log holds every step's output} -body {
+    set folder [file join $scratch sessionlog]
+    set session [spice::open_session $folder network.cir $network]
+    spice::session_step session {{echo "first = 1"}}
+    spice::session_step session {{echo "second = 2"}}
+    spice::close_session $session
+    set handle [open [file join $folder network.log]]
+    set text [read $handle]
+    close $handle
+    spice::values $text
+} -result {first 1 second 2}
+
+test session-2.1 {a missing vector fails the step and names the log} -body {
+    set session [spice::open_session [file join $scratch sessionbad] network $network]
+    try {
+        spice::session_step session {op {print v(nonode)}}
+    } finally {
+        spice::close_session $session
+    }
+} -returnCodes error -match glob -result {*failed at step 2*network.log*}
+
+test session-2.2 {a deck that does not parse fails when the session opens} -body {
+    spice::open_session [file join $scratch sessionparse] broken \
+        "broken\nr1 in out 1k\nq1 out in 0 nomodel\n.end\n"
+} -returnCodes error -match glob -result {*broken failed at step 1*}
+
+test session-2.3 {an ngspice that ends before the marker fails} -setup {
+    set saved $spice::program
+    set spice::program [file join $scratch quits.sh]
+    set handle [open $spice::program w]
+    puts $handle "#!/bin/sh\necho 'ratio = 0.75'"
+    close $handle
+    file attributes $spice::program -permissions 0755
+} -body {
+    spice::open_session [file join $scratch sessionquit] network $network
+} -cleanup {
+    set spice::program $saved
+} -returnCodes error -match glob -result {*ended before step 1 was done*}
+
+test session-2.4 {a missing program fails} -setup {
+    set saved $spice::program
+    set spice::program no-such-ngspice
+} -body {
+    spice::open_session [file join $scratch sessionnone] network $network
+} -cleanup {
+    set spice::program $saved
+} -returnCodes error -match glob -result {*no-such-ngspice not found*}
 
 # ============================================================================
 # values
