@@ -91,7 +91,7 @@ set loops {
 set vtunes [list 0 [bench::vdd]]
 set decks {}
 foreach vtune $vtunes {
-    lappend decks [list "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n" {p n cm}]
+    lappend decks [list "\n.param vtune_set=$vtune\nvvdd    VDD  0 dc {vdd}\n" [list [list {} {p n cm}]]]
 }
 set margins {}
 foreach vtune $vtunes results [bench::loop_margins gmloops $loops $decks $harness_copy] {

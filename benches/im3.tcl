@@ -9,7 +9,11 @@ bench::anchor
 # Each tone is 250 mV peak differential. The window is one whole microsecond
 # after 0.5 us of settling, so 8, 9, 10 and 11 MHz all fit whole periods. The
 # slowest pole decays in about 40 ns, and at tt the figures agree within
-# 0.01 dB with a window after 1 us.
+# 0.01 dB with a window after 1 us. The transient runs with trapezoidal
+# integration at a maximum step of 0.6 ns: at tt IM3 lies within 0.012 dB
+# (15 MHz setting) and 0.045 dB (30 MHz) of a Gear run at 0.2 ns, as Gear at
+# 0.4 ns did (0.015 dB and 0.037 dB), in 16 percent less time; at 0.8 ns the
+# trapezoidal rule was 0.15 dB off at 30 MHz.
 set body {
 .param vtune_set=@VTUNE@
 vvdd    VDD   0 dc {vdd}
@@ -19,11 +23,13 @@ vinp    srcp  tonep dc 0 sin(0  0.125 10meg)
 vinn9   tonen cm    dc 0 sin(0 -0.125 9meg)
 vinn    srcn  tonen dc 0 sin(0 -0.125 10meg)
 
+.options method=trap
+
 .control
 set wr_singlescale
 set wr_vecnames
 save OUTP OUTN
-tran 0.1n 1.5u 0 0.4n
+tran 0.1n 1.5u 0 0.6n
 let vout = v(OUTP) - v(OUTN)
 wrdata @RUN@.txt vout
 .endc

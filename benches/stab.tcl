@@ -125,23 +125,27 @@ cvcm    VCM  0 @CVCM@
 # buffer's two loops and the replica's are opened once, at VTUNE = 0 V, where
 # the buffer's follower margin was the lower in the last whole run. The
 # replica drives the VCM pin, which is loaded with nothing and with 100 nF,
-# the ends of its range. The runs go side by side, the first split in two.
-set runs [list \
-    0            1e-18 {g1 g2 g3 g4 g5 g6 v1} \
-    0            1e-18 {v2 v3 buf out replica} \
-    [bench::vdd] 1e-18 {g1 g2 g3 g4 g5 g6 v1 v2 v3} \
-    0            100n  replica]
+# the ends of its range. All of it is one deck, which sets VTUNE and the VCM
+# load with alter between its phases, so the netlist is read once.
+set phases [list \
+    0            1e-18 {} \
+        {g1 g2 g3 g4 g5 g6 v1 v2 v3 buf out replica} \
+    [bench::vdd] 1e-18 [list "alter @vtune\[dc\] = [bench::vdd]"] \
+        {g1 g2 g3 g4 g5 g6 v1 v2 v3} \
+    0            100n  [list "alter @vtune\[dc\] = 0" "alter @cvcm\[capacitance\] = 100n"] \
+        replica]
 
 set kinds [dict create]
 foreach {name loop source node unstable} $probes {
     dict set kinds $name $loop
 }
-set decks {}
-foreach {vtune cvcm opened} $runs {
-    lappend decks [list [sources $vtune $cvcm] $opened]
+set steps {}
+foreach {vtune cvcm commands opened} $phases {
+    lappend steps [list $commands $opened]
 }
 set worst {follower {} cmfb {}}
-foreach {vtune cvcm opened} $runs results [bench::loop_margins stab $probes $decks $harness_copy] {
+foreach {vtune cvcm commands opened} $phases results \
+        [bench::loop_margins stab $probes [list [list [sources 0 1e-18] $steps]] $harness_copy] {
     foreach probe $opened {
         set loop [dict get $kinds $probe]
         set result [dict get $results $probe]

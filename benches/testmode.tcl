@@ -38,11 +38,14 @@ proc kick {rise sigma} {
     return "pwl($points)"
 }
 
-# Only the measured nodes are saved. A maximum step of 0.5 ns keeps fosc
-# within 0.1 percent of a 0.25 ns run at tt, where 1 ns moved it by up to
-# 0.22 percent. The step, not the Newton tolerance, sets that accuracy, so
-# this transient runs at reltol 1e-3: at tt fosc moved by 0.003 percent from
-# reltol 1e-4, in 40 percent less time.
+# Only the measured nodes are saved. The oscillator runs with trapezoidal
+# integration, which does not damp it, at a maximum step of 0.7 ns: at tt
+# fosc lies within 0.005 percent (15 MHz setting) and 0.03 percent (30 MHz)
+# of a Gear run at 0.25 ns, where Gear at 0.5 ns was 0.03 and 0.10 percent
+# off and took 80 percent more time, and the trapezoidal rule at 1 ns was
+# 0.16 percent off at 30 MHz. The step, not the Newton tolerance, sets that
+# accuracy, so this transient runs at reltol 1e-3: at tt fosc moved by 0.003
+# percent from reltol 1e-4, in 40 percent less time.
 set body {
 .param vtune_set=@VTUNE@
 vvdd    VDD  0 dc {vdd}
@@ -50,13 +53,13 @@ vtest   TEST 0 dc 0 pwl(0 0 @RISE@ 0 @RISEEND@ {vdd})
 vinp    srcp cm dc 0 @KICKP@
 vinn    srcn cm dc 0 @KICKN@
 
-.options reltol=1e-3
+.options reltol=1e-3 method=trap
 
 .control
 set wr_singlescale
 set wr_vecnames
 save SLICE xdut.v2p xdut.v2n xdut.v3p xdut.v3n
-tran 0.1n @STOP@ 0 0.5n
+tran 0.1n @STOP@ 0 0.7n
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 let v3 = v(xdut.v3p) - v(xdut.v3n)
 let slice = v(SLICE)

@@ -172,9 +172,10 @@ vinn    srcn cm dc 0 ac -0.5
 }
 
 # The AC responses of a bench come from one ngspice session on the filter
-# (spice::open_session), opened at the first response. Each response sets
-# the harness's VTUNE source with alter and solves the operating point again
-# from the supply ramp's nodesets, as a deck of its own would.
+# (spice::open_session), opened at the first response, which keeps only the
+# outputs. Each response sets the harness's VTUNE source with alter and
+# solves the operating point again from the supply ramp's nodesets, as a
+# deck of its own would.
 proc bench::ac_session {} {
     variable session
     variable runs
@@ -183,9 +184,26 @@ proc bench::ac_session {} {
         set name [format "acsession_%02d" $runs]
         set session [spice::open_session [told DIR] $name \
             [deck "rangmc AC responses, VTUNE set by alter" "[klu][ac_sources 0]"]]
-        spice::session_step session {{set wr_singlescale} {set wr_vecnames}}
+        spice::session_step session {{set wr_singlescale} {set wr_vecnames} {save v(outp) v(outn)}}
     }
     return $session
+}
+
+# The session ends with the bench: its ngspice is told to quit and waited
+# for, so that no process outlives the bench and its CPU time is counted
+# with the bench's. tclsh ends every script through the exit command.
+proc bench::end_session {} {
+    variable session
+    if {$session ne ""} {
+        spice::close_session $session
+        set session ""
+    }
+}
+
+rename ::exit ::bench::tcl_exit
+proc ::exit {{code 0}} {
+    bench::end_session
+    ::bench::tcl_exit $code
 }
 
 # Differential gain in dB at one VTUNE, 10 kHz to 1 GHz unless told
@@ -320,12 +338,13 @@ proc bench::probed_deck {path instances} {
 # parameters pv_NAME and pi_NAME, which are all zero here. SOURCES holds the
 # deck's supplies and inputs.
 
-# Phase margins of the probes opened in each run of RUNS, a list of
-# {sources opened}, as a list with one dictionary of probe and
-# measure::phase_margin's result for each run. A run is one ngspice that
-# sets each injection in turn with alter: the operating point is the same
-# for every injection, so one deck serves them all and the netlist is read
-# once. The runs go side by side.
+# Phase margins of the probes opened in RUNS, a list of {sources phases}:
+# each run is one deck and one ngspice, and each of its phases is
+# {commands opened}, the ngspice commands that set the phase up (an alter of
+# VTUNE or of a load) and the probes that it opens. The result has one
+# dictionary of probe and measure::phase_margin's result for each phase, in
+# order. Each injection is set in turn with alter; the netlist is read once
+# for all of a run's phases, and the runs go side by side.
 proc bench::loop_margins {stem probes runs harness} {
     set params {}
     set entries [dict create]
@@ -336,58 +355,77 @@ proc bench::loop_margins {stem probes runs harness} {
 
     set decks {}
     foreach run $runs {
-        lassign $run sources opened
+        lassign $run sources phases
         set steps {}
-        foreach probe $opened {
-            if {![dict exists $entries $probe]} {
-                return -code error "bench::loop_margins: no probe $probe"
-            }
-            lassign [dict get $entries $probe] source node
-            set current [regsub {^v\.} [regsub {vprobe_} $source iprobe_] i.]
-            foreach {kind on off} [list v $source "" i $current $source] {
-                if {$off ne ""} {
-                    lappend steps "alter @$off\[acmag\] = 0"
+        set saved {}
+        set number 0
+        foreach phase $phases {
+            lassign $phase commands opened
+            incr number
+            lappend steps {*}$commands
+            foreach probe $opened {
+                if {![dict exists $entries $probe]} {
+                    return -code error "bench::loop_margins: no probe $probe"
                 }
-                lappend steps "alter @$on\[acmag\] = 1" \
-                    "ac dec 20 10k 10g" \
-                    "let ret = v($node)" \
-                    "let cur = i($source)" \
-                    "let ret_re = real(ret)" \
-                    "let ret_im = imag(ret)" \
-                    "let cur_re = real(cur)" \
-                    "let cur_im = imag(cur)" \
-                    "wrdata @RUN@_${probe}_$kind.txt ret_re ret_im cur_re cur_im"
+                lassign [dict get $entries $probe] source node
+                lappend saved "v($node)" "$source#branch"
+                set current [regsub {^v\.} [regsub {vprobe_} $source iprobe_] i.]
+                foreach {kind on off} [list v $source "" i $current $source] {
+                    if {$off ne ""} {
+                        lappend steps "alter @$off\[acmag\] = 0"
+                    }
+                    lappend steps "alter @$on\[acmag\] = 1" \
+                        "ac dec 20 10k 10g" \
+                        "let ret = v($node)" \
+                        "let cur = i($source)" \
+                        "let ret_re = real(ret)" \
+                        "let ret_im = imag(ret)" \
+                        "let cur_re = real(cur)" \
+                        "let cur_im = imag(cur)" \
+                        "wrdata @RUN@_${number}_${probe}_$kind.txt ret_re ret_im cur_re cur_im"
+                }
+                lappend steps "alter @$current\[acmag\] = 0"
             }
-            lappend steps "alter @$current\[acmag\] = 0"
         }
-        set body [klu][string map [list @PARAMS@ [join $params] @STEPS@ [join $steps \n]] {
+        # Only the probed nodes and currents are kept: keeping every node of
+        # every sweep took a quarter of the run's time.
+        set body [klu][string map [list @PARAMS@ [join $params] @SAVED@ [join [lsort -unique $saved]] \
+            @STEPS@ [join $steps \n]] {
 .param @PARAMS@
 
 .control
 set wr_singlescale
 set wr_vecnames
+save @SAVED@
 @STEPS@
 .endc
 }]
-        lappend decks [list "loops [join $opened {, }]" $sources$body]
+        set titles {}
+        foreach phase $phases {
+            lappend titles [join [lindex $phase 1] {, }]
+        }
+        lappend decks [list "loops [join $titles {; }]" $sources$body]
     }
     set names [simulate_together $stem $decks $harness]
 
     set results {}
     foreach run $runs name $names {
-        lassign $run sources opened
-        set result [dict create]
-        foreach probe $opened {
-            set unstable [lindex [dict get $entries $probe] 2]
-            set voltage [table ${name}_${probe}_v]
-            set current [table ${name}_${probe}_i]
-            lassign [measure::tian_loop_gain \
-                [dict get $voltage ret_re] [dict get $voltage ret_im] \
-                [dict get $current cur_re] [dict get $current cur_im]] loop_re loop_im
-            dict set result $probe [measure::phase_margin [lindex [dict values $voltage] 0] \
-                $loop_re $loop_im $unstable]
+        set number 0
+        foreach phase [lindex $run 1] {
+            incr number
+            set result [dict create]
+            foreach probe [lindex $phase 1] {
+                set unstable [lindex [dict get $entries $probe] 2]
+                set voltage [table ${name}_${number}_${probe}_v]
+                set current [table ${name}_${number}_${probe}_i]
+                lassign [measure::tian_loop_gain \
+                    [dict get $voltage ret_re] [dict get $voltage ret_im] \
+                    [dict get $current cur_re] [dict get $current cur_im]] loop_re loop_im
+                dict set result $probe [measure::phase_margin [lindex [dict values $voltage] 0] \
+                    $loop_re $loop_im $unstable]
+            }
+            lappend results $result
         }
-        lappend results $result
     }
     return $results
 }

@@ -232,10 +232,13 @@ proc spice::session_step {sessionVar commands} {
     return [join $output \n]
 }
 
-# Ends the session's ngspice
+# Ends the session's ngspice and waits for it
 proc spice::close_session {session} {
     set channel [dict get $session channel]
-    catch {puts $channel quit}
+    catch {
+        puts $channel quit
+        flush $channel
+    }
     catch {close $channel}
 }
 

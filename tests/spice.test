@@ -289,6 +289,19 @@ test session-1.3 {the log holds every step's output} -body {
     spice::values $text
 } -result {first 1 second 2}
 
+test session-1.4 {closing waits for ngspice to end} -body {
+    set session [spice::open_session [file join $scratch sessionclose] network $network]
+    set ids [pid [dict get $session channel]]
+    spice::close_session $session
+    set alive {}
+    foreach id $ids {
+        if {[file exists /proc/$id]} {
+            lappend alive $id
+        }
+    }
+    set alive
+} -result {}
+
 test session-2.1 {a missing vector fails the step and names the log} -body {
     set session [spice::open_session [file join $scratch sessionbad] network $network]
     try {
