@@ -278,11 +278,15 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
        time, the testmode bench was stopped at its 30 minute limit at every
        corner, and the whole CI took 57 minutes and 355 CPU minutes.
      - serious
-     - Every transient saves only the nodes it measures, the test
-       oscillation starts from a seeded 50 ns kick after TEST and no source
-       noise after it, each setting is found in a few narrow-band sweeps,
-       and each distinct loop is opened once, with all the loops of one
-       VTUNE in one ngspice run.
+     - Every transient and AC run keeps only the nodes it measures, the
+       test oscillation starts from a seeded 50 ns kick after TEST and no
+       source noise after it, each setting is found in a few narrow-band
+       sweeps of one ngspice session, each distinct loop is opened once,
+       with all the loops of one temperature in one ngspice run, the decks
+       that start from an operating point solve with KLU and with fewer
+       nodesets, and the test and IM3 transients use the trapezoidal rule
+       at steps that match a finer Gear run better than before
+       (``doc/failures.md``, section 3, items 11 and 12).
      - The CPU comparison at tt and the whole CI run, with their CPU totals,
        wall times and longest runs in the README.
    * - W2

@@ -67,7 +67,11 @@ proc bench::deck {title body {harness ""}} {
 # Newton alone rarely finds the filter's operating point from zero, and
 # ngspice's transient fallback can leave it latched. The supply is therefore
 # ramped from 0 V once, and the node voltages at the end of the ramp become
-# the nodesets of every later deck.
+# the nodesets of every later deck. The ramp's step is at most 5 ns: at
+# 10 ns it stopped with "timestep too small" at ff, 3.6 V, -40 C with res
+# and cap wcs, every node voltage NaN after the kit's rppd model had warned
+# of its vmax, while 5 ns, 2 ns and a 2 us ramp passed with no such warning
+# (rangmc start-up and latch release, section 5).
 proc bench::anchor {{vtune ""}} {
     variable nodeset
     if {$vtune eq ""} {
@@ -81,7 +85,7 @@ vinp    srcp cm dc 0
 vinn    srcn cm dc 0
 
 .control
-tran 2n 3u 0 10n uic
+tran 2n 3u 0 5n uic
 wrnodev @RUN@.ic
 .endc
 }]

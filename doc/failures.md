@@ -39,7 +39,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 1. **Filter losses.** With the first cells, the node conductance was about 20 uS per cell output (two 100 kOhm CMFB sense resistors and an uncascoded sink), comparable with G at low alpha. The 2 MHz gain fell to -3.5 dB at VTUNE = VDD/2, the passband ripple rose to 2 dB at the 15 MHz setting, and in TEST mode the reversed G4 could not overcome the losses, so the biquad did not oscillate.
 2. **Operating point.** Newton did not find the filter's operating point from zero once the latch pull-downs were in, and ngspice fell back to a transient operating point of 10 s to 15 s for every AC run of a search. Each command bench now solves one operating point first and gives its node voltages to every later deck as nodesets.
-3. **alter in a loop.** `alter` on the VTUNE source left the AC results unchanged in a control loop. The benches use `alterparam` and `reset`.
+3. **alter in a loop.** `alter` on the VTUNE source left the AC results unchanged in a control loop. The benches used `alterparam` and `reset`. The harness now sets VTUNE from a plain voltage source (`vtune`), which `alter` does set: the AC session and the stab deck set VTUNE so, and at tt their figures equal those of one deck for each VTUNE to every printed digit.
 4. **Cutoff below the sweep.** At VTUNE = 0 V the cutoff is near 6 MHz, so fc/100 lay below a sweep that started at 100 kHz. Sweeps start at 10 kHz.
 5. **Repeated time points.** ngspice writes two rows with the same time at transient breakpoints once its ten digits run out, which the measurement procs refuse. Such repeats are dropped before a waveform is measured.
 6. **Plain operating point of the decks.** The power and offset decks started from an operating point that ngspice reached only by its transient fallback, and at tt it failed outright. They now ramp the supply from 0 V and read the settled values, as the function bench does.
@@ -49,9 +49,11 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 9. **Q moved with the corner.** With the new cells the biquad's Q was low at ss and -40 C (passband droop, ripple_15 0.93 dB) and high at ff and 125 C (peak 1.2 dB, ripple_30 1.39 dB). The lead resistors were rppd and shrank at bcs, and the cells' phase lag grows with temperature. The lead resistors are now rsil, whose resistance rises with temperature as the lag does, and Ca was raised. Later runs showed that the lag hardly moves with the device corner, and that the remaining spread comes from the passives' corner through the lead and the cells' own capacitance, and from the two tuning points. Three recorded attempts did not meet both ripple rows at both ends (doc/ripple.md), so ripple_30 stays listed.
 
-10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. It recurred once on the netlist with the resistors' contact heads kept, where every node voltage written at the stop is NaN after the kit's resistor model warned of three rppd segments of G3b beyond its vmax, so the solution diverged during the nodes' fast recovery. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm.
+10. **Supply-ramp anchor stopped at node iref.** At tt and -40 C, on two slightly changed filter netlists, the 3 us supply ramp from which the command benches take their nodesets stopped with "timestep too small" at node iref at 1.33 us, and those benches gave no value. IREF and VTUNE were ideal sources at full value from t = 0, and an ideal 20 uA sink pulled VCM, and through the unity copy both inputs, to -0.45 V early in the ramp. The anchor's node voltages show a settled bias (IREF within 20 uV) and place 1.33 us inside the recovery of the filter nodes from their overshoot above the window. ngspice names the first node of its list that has not converged, and IREF is the first node of every whole-filter deck (rangmc start-up and latch release, section 5). The stall did not recur on the committed netlist or on 22 changed copies. It recurred once on the netlist with the resistors' contact heads kept, where every node voltage written at the stop is NaN after the kit's resistor model warned of three rppd segments of G3b beyond its vmax, so the solution diverged during the nodes' fast recovery. IREF and VTUNE now scale with the supply, VCM sinks its load through a kit nMOS mirror that cannot take it below ground, and TEST is driven through 1 kOhm. The stop then recurred at the crossing of ff devices, 3.6 V and -40 C with res and cap wcs, where it reproduced: with a largest step of 5 ns instead of 10 ns the same ramp passed with no vmax warning at all, so the NaN came from one long step's Newton excursion, and the anchor's largest step is now 5 ns (rangmc start-up and latch release, section 5).
 
 11. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 511 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
+
+12. **CI still costly after the first repairs.** After item 11 and the new setting search (section 4), the ac, noise, im3, testmode and stab benches still took two thirds of 7427a33's CPU time at tt, against the third that was wanted. Single runs at tt, 27 C showed where it went. Every deck paid about 2.7 s to read the netlist and set its devices up before it solved anything. An operating point took about 1.6 s, nearly all of it in ngspice's handling of the 1026 nodesets from the supply ramp (about 1.5 ms for each nodeset and operating point): a Newton step took 78 ms with the nodesets and 4 ms without them. Every AC sweep kept every node of the filter, which took a quarter of a stab deck's time. Gear integration needed small steps in the test and IM3 transients to keep its phase error down. The AC runs of a bench now share one ngspice session that sets VTUNE with alter (tcl/spice.tcl), the 440 nodesets of the kit resistors' thermal nodes and the MIM capacitors' inner nodes are left out (the operating point takes the same 21 Newton steps to the same node voltages), the decks that start from an operating point solve with KLU, AC runs keep only the vectors that they read, each temperature's stab loops are one deck, and the test and IM3 transients run with the trapezoidal rule at 0.7 ns and 0.6 ns: fosc lies closer to a Gear run at 0.25 ns than it did with Gear at 0.5 ns, and IM3 within 0.05 dB of a Gear run at 0.2 ns, as with Gear at 0.4 ns. KLU refused nodesets on three nodes that no device holds with a conductance of its own (the harness's cm and tuneset and gmbuf's rmid), which are left without one; a log with that warning now fails its run, and the supply ramp from 0 V stays on Sparse, where KLU had not passed 0.7 us of 3 us after 300 s. Every figure at tt stayed the same to its printed digits except those of the two changed transients: fosc rose by 0.02 and 0.07 percent, and `make ktest` remade K15 and K30, and IM3 moved by -0.03 dB and +0.08 dB. The session's first version did not wait for its ngspice at the end, so that ngspice's CPU time was missing from the bench's, which made a first comparison look better than it was; the session now ends with the bench and its end is tested. On one machine within one hour, the five benches at tt took 727.7 s of CPU time against 2552.8 s on a clone of 7427a33 (28.5 percent; README, section 5).
 
 ## 4. Measurement procedures
 

@@ -97,3 +97,5 @@ The anchor had stopped with "timestep too small" at node iref at 1.33 us on two 
 The stall did not recur on the committed netlist, nor in 22 runs of the anchor with small changes: the wire loads of v1, v2 and v3 5 fF up or down, the output wires at 10 fF, C1 and Ca 11 percent smaller, the lead at 65 um, the core resistor 4 percent longer or split into four, the extraction with the resistors' contact heads kept, VDD at 3.6 V, VTUNE at 1.4 V and 1.6 V, ramps of 0.9 us and 1.1 us, a 1 ns print step, largest steps of 5 ns, 8 ns and 12 ns, a 1e12 Ohm shunt on every node (alone and with VTUNE at 1.8 V), and 3 or 5 Newton iterations a step. With the present harness VCM in the same anchor never falls below ground (it is 0.03 V or more after 60 ns), IREF rises with VDD (0.82 V at 0.1 us), the sink draws 20.2 uA once VDD has settled, and the nodes overshoot to 1.93 V at 1.41 us and come within 21 mV of VCMREF by 3 us. The fast recovery remains, so the change removes the ideal sources' jumps and the negative VCM, but it cannot be shown to remove a stall that did not recur. The tune bench gave the same cutoffs as before at tt at every temperature and supply.
 
 The stall did recur once, on the merged netlist with the contact heads kept (commit 4ce2fc6) and the former harness, in the ac bench's anchor at tt and -40 C: "timestep too small" at node iref at 1.344 us. The node voltages that the anchor wrote at the stop are NaN at every node, and just before it the kit's resistor model warned that three rppd segments of G3b, its level shift RLS and its top-source degeneration, had a terminal voltage above the model's vmax. The stop is therefore a solution gone to NaN during the fast recovery, not a slow node. The same netlist with the present harness ran at every temperature of the tune bench at tt, and so did the netlist with the node capacitors set for the extracted cells. The anchor's margin is small: the same anchor run at reltol 1e-3 instead of the configuration's 1e-4 stopped the same way at tt and 3.0 V at -40 C, 27 C and 125 C (1.49 us at 27 C, with 1007 of its 1029 node voltages NaN), while it ran at 3.6 V. The anchor therefore keeps reltol 1e-4.
+
+The stop recurred at a corner crossing, in the tune bench's anchor at ff devices, 3.6 V and -40 C with res and cap wcs (`make crossings` of 24 December 2026, commit 90f724c, extracted gm): "timestep too small" at node iref at 1.468 us, 1007 node voltages NaN, after the rppd model had warned of its vmax in nine segments of G4 and in two resistors of bias. This case reproduces, so the ramp could be varied on it. With largest steps of 5 ns or 2 ns instead of 10 ns, or with a 2 us ramp, the same deck ran to 3 us with no vmax warning at all: the resistors never see such voltages in the circuit, and the stop is a Newton excursion over one long step during the fast recovery, from which the kit's resistor model returns NaN. The anchor's largest step is now 5 ns. At that crossing it passes, and at tt and 27 C its node voltages at 3 us lie within 0.3 mV of those of the 10 ns anchor, for about a quarter more time (21.5 s against 16.9 s). The 2 us ramp was cheaper, but at tt it left the slicer's tail 68 mV away from the settled value at 3 us. The function, power and offset decks keep their 10 ns ramps, which have not stopped in any run so far.
