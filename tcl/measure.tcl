@@ -93,18 +93,24 @@ proc measure::check_window {caller xs t0 t1} {
 # Tables written by ngspice wrdata
 # ============================================================================
 
-# A complex vector is written as two adjacent columns of the same name. They
-# are returned as re(NAME) and im(NAME).
-proc measure::read_table {path} {
+# The text of the file at PATH; CALLER names the procedure in the error
+# where there is no such file
+proc measure::read_file {caller path} {
     if {![file isfile $path]} {
-        error "measure::read_table: no such file \"$path\""
+        error "$caller: no such file \"$path\""
     }
     set channel [open $path r]
     try {
-        set text [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
+
+# A complex vector is written as two adjacent columns of the same name. They
+# are returned as re(NAME) and im(NAME).
+proc measure::read_table {path} {
+    set text [read_file measure::read_table $path]
 
     if {[string trim $text] eq ""} {
         error "measure::read_table: \"$path\" is empty"
@@ -537,27 +543,33 @@ proc measure::peak_swing {times values t0 t1} {
     return $peak
 }
 
+# Integral of ys over [x0, x1] by the trapezoidal rule, with the end points
+# interpolated linearly; the caller has checked the pair and the window
+proc measure::window_integral {xs ys x0 x1} {
+    set px [list $x0]
+    set py [list [linear $xs $ys $x0]]
+    foreach x $xs y $ys {
+        if {$x > $x0 && $x < $x1} {
+            lappend px $x
+            lappend py $y
+        }
+    }
+    lappend px $x1
+    lappend py [linear $xs $ys $x1]
+    set sum 0.0
+    foreach xa [lrange $px 0 end-1] xb [lrange $px 1 end] \
+            ya [lrange $py 0 end-1] yb [lrange $py 1 end] {
+        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
+    }
+    return $sum
+}
+
 # Time average over [t0, t1] by the trapezoidal rule, with the end points
 # interpolated
 proc measure::mean {times values t0 t1} {
     check_pair measure::mean $times $values
     check_window measure::mean $times $t0 $t1
-    set xs [list $t0]
-    set ys [list [linear $times $values $t0]]
-    foreach t $times v $values {
-        if {$t > $t0 && $t < $t1} {
-            lappend xs $t
-            lappend ys $v
-        }
-    }
-    lappend xs $t1
-    lappend ys [linear $times $values $t1]
-    set sum 0.0
-    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] \
-            ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
-        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
-    }
-    return [expr {$sum / (double($t1) - $t0)}]
+    return [expr {[window_integral $times $values $t0 $t1] / (double($t1) - $t0)}]
 }
 
 # ============================================================================
@@ -718,23 +730,7 @@ proc measure::noise_rms {freqs density {f1 ""} {f2 ""}} {
     foreach value $density {
         lappend power [expr {double($value) * $value}]
     }
-    set xs [list $f1]
-    set ys [list [linear $freqs $power $f1]]
-    foreach f $freqs p $power {
-        if {$f > $f1 && $f < $f2} {
-            lappend xs $f
-            lappend ys $p
-        }
-    }
-    lappend xs $f2
-    lappend ys [linear $freqs $power $f2]
-
-    set sum 0.0
-    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] \
-            ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
-        set sum [expr {$sum + 0.5 * ($ya + $yb) * ($xb - $xa)}]
-    }
-    return [expr {sqrt($sum)}]
+    return [expr {sqrt([window_integral $freqs $power $f1 $f2])}]
 }
 
 # Integrated noise as ngspice prints the noise2 plot ("print all" after a
@@ -743,15 +739,7 @@ proc measure::noise_rms {freqs density {f1 ""} {f2 ""}} {
 # by name, in V rms. The kit's PSP models print two sources under one name,
 # so a repeated name is summed in power.
 proc measure::noise_summary {path} {
-    if {![file isfile $path]} {
-        error "measure::noise_summary: no such file \"$path\""
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [read_file measure::noise_summary $path]
 
     set total ""
     set generators [dict create]

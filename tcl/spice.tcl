@@ -57,27 +57,11 @@ proc spice::run_together {folder names texts} {
         lappend runs [prepare $folder $name $text]
     }
 
-    # One thread a run. The folder's .spiceinit or SPICE_USERINIT_DIR gives
-    # the models.
-    set saved [pwd]
-    set hadThreads [info exists ::env(OMP_NUM_THREADS)]
-    if {$hadThreads} {
-        set threads $::env(OMP_NUM_THREADS)
-    }
-    set ::env(OMP_NUM_THREADS) 1
     set channels {}
-    try {
-        cd $folder
+    in_folder $folder {
         foreach run $runs {
             lassign $run deck log
             lappend channels [open "|[list {*}$executable -b $deck] >& [list $log]" w]
-        }
-    } finally {
-        cd $saved
-        if {$hadThreads} {
-            set ::env(OMP_NUM_THREADS) $threads
-        } else {
-            unset ::env(OMP_NUM_THREADS)
         }
     }
 
@@ -93,6 +77,29 @@ proc spice::run_together {folder names texts} {
         lappend logs [check $name [file join $folder $log] $status $message]
     }
     return $logs
+}
+
+# Runs SCRIPT in the caller's scope from FOLDER, where ngspice finds the
+# folder's .spiceinit (or SPICE_USERINIT_DIR) with the models, and with one
+# thread a run; the working folder and OMP_NUM_THREADS are restored after it
+proc spice::in_folder {folder script} {
+    set saved [pwd]
+    set hadThreads [info exists ::env(OMP_NUM_THREADS)]
+    if {$hadThreads} {
+        set threads $::env(OMP_NUM_THREADS)
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    try {
+        cd $folder
+        uplevel 1 $script
+    } finally {
+        cd $saved
+        if {$hadThreads} {
+            set ::env(OMP_NUM_THREADS) $threads
+        } else {
+            unset ::env(OMP_NUM_THREADS)
+        }
+    }
 }
 
 # Writes the deck and clears its old log; returns the deck's and log's names
@@ -160,22 +167,8 @@ proc spice::open_session {folder name text} {
     file mkdir $folder
     lassign [prepare $folder $name $text] deck log
 
-    set saved [pwd]
-    set hadThreads [info exists ::env(OMP_NUM_THREADS)]
-    if {$hadThreads} {
-        set threads $::env(OMP_NUM_THREADS)
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    try {
-        cd $folder
+    in_folder $folder {
         set channel [open "|[list {*}$executable -p $deck] 2>@1" r+]
-    } finally {
-        cd $saved
-        if {$hadThreads} {
-            set ::env(OMP_NUM_THREADS) $threads
-        } else {
-            unset ::env(OMP_NUM_THREADS)
-        }
     }
     fconfigure $channel -buffering line
     set session [dict create channel $channel name $name \
@@ -195,13 +188,13 @@ proc spice::session_step {sessionVar commands} {
     dict incr session steps
     set marker "@@end_of_step_[dict get $session steps]"
 
-    if {[catch {
+    # An ngspice that has ended makes the write fail; what it printed is
+    # still read below, and the step then fails as unfinished.
+    catch {
         foreach command $commands {
             puts $channel $command
         }
         puts $channel "echo $marker"
-    } message]} {
-        error "spice::session_step: ngspice of deck $name has ended ($message), see $logPath"
     }
 
     set output {}
