@@ -257,7 +257,10 @@ proc bench::check_cutoff {target_mhz fc_mhz} {
 # VTUNE of the given cutoff, or "" where the tuning range does not reach it.
 # Every cutoff found at this corner seeds the next search. The first step
 # assumes that log fc rises by 1.8 per volt, as near the 15 MHz setting at tt.
-proc bench::setting {target_mhz {count 10}} {
+# The count is 16 runs: at slow and -40 C the 30 MHz setting lies where fc
+# flattens towards the top of its range (31.6 MHz), and the noise bench's
+# search, which has no earlier cutoffs, spent 10 runs without reaching it.
+proc bench::setting {target_mhz {count 16}} {
     return [measure::find_setting [list bench::band_cutoff $target_mhz] \
         0.0 [vdd] $target_mhz $count 1.8 ::bench::cutoffs]
 }
