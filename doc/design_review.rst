@@ -346,8 +346,10 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
      - moderate
      - The search fails when its cutoff is more than 0.2 percent from the
        target, and every bench checks its fine sweep's cutoff the same way.
+       It has 16 runs, since the 30 MHz search at slow and -40 C needs 11.
      - ``tests/measure.test`` (find_setting on a smooth, a stepped and a
-       non-monotonic function, a target out of range, a garbled value).
+       non-monotonic function, the cutoff recorded at slow and -40 C, a
+       target out of range, a garbled value).
    * - W9
      - noise_30, the K constants and the worst picks came from untested
        code, and the function gain was a peak-to-peak value.
@@ -397,6 +399,9 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
      - moderate
      - IREF and VTUNE rise with the supply. The stop recurred once with the
        former harness, with every node voltage NaN after the kit's resistor
-       model left its range in G3b (``doc/startup.md``, section 5).
+       model left its range in G3b, and again at the crossing of ff devices,
+       3.6 V and -40 C with res and cap wcs, where it reproduced and passed
+       with steps of 5 ns or less and no vmax warning: the anchor's largest
+       step is now 5 ns (``doc/startup.md``, section 5).
      - Every command bench's anchor at every corner and temperature in the
-       whole run.
+       whole run; the tune bench at that crossing (``make crossings``).

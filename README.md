@@ -47,37 +47,39 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of 23 December 2026 on commit 2999199 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
+The figures below are from the clean-clone CI run of 24 December 2026 on commit a396e67 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
 
 | Row | Figure | Limit | Worst (range) | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.92 dB at fast (-0.92 dB to -0.58 dB), -0.72 dB at tt | extracted | met |
-| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 5.0 MHz at fast, 27 C, 3.0 V (4.2 MHz to 5.0 MHz) | extracted | met |
-| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 36.1 MHz at slow, 125 C, 3.0 V (36.1 MHz to 53.5 MHz) | extracted | met |
-| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.73 dB at fast, 125 C (0.60 dB to 0.73 dB) | extracted | met |
-| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.56 dB at fast, 125 C (0.78 dB to 1.56 dB; 1.06 dB at tt, 27 C) | extracted | missed at tt and fast |
-| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 54.7 dB at slow, -40 C (54.7 dB to 57.4 dB) | extracted | met |
-| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -49.7 dBc at fast (-63.8 dBc to -49.7 dBc), -55.4 dBc at tt | extracted | missed at fast |
-| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.0 dBc at slow (-69.4 dBc to -64.0 dBc), -65.7 dBc at tt | extracted | met |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 684 uV at fast, 125 C (495 uV to 684 uV) | extracted | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | 0.04 % (K15, slow) and -1.75 % (K30, fast); K30 0.94 % at slow | extracted | met |
-| test_k15_typical, test_k30_typical | K15 = 0.8519, K30 = 0.7927 at tt (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | 0.0002 % | extracted | met |
-| power | Power, TEST low, tt | at most 60 mW | 56.8 mW | extracted | met |
-| pm_follower | Least follower-loop phase margin | at least 55 degrees | 77.9 degrees at tt, -40 C (77.9 to 81.5 degrees) | extracted | met |
-| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 61.7 degrees at slow, -40 C (61.7 to 69.5 degrees) | extracted | met |
-| gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 76.5 degrees at tt, -40 C (76.5 to 79.2 degrees) | extracted | met, not signed off (tool row in `signoff/pending`) |
+| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.96 dB at fast (-0.96 dB to -0.60 dB), -0.75 dB at tt | extracted | met |
+| tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 4.6 MHz at fast, 125 C, 3.0 V (3.8 MHz to 4.6 MHz) | extracted | met |
+| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 31.1 MHz at slow, 125 C, 3.0 V (31.1 MHz to 46.9 MHz) | extracted | met |
+| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.96 dB at slow, 125 C (0.63 dB to 0.96 dB) | extracted | met |
+| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.04 dB at fast, -40 C (0.63 dB to 1.04 dB; 0.72 dB at tt, 0.91 dB at slow) | extracted | missed at fast |
+| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 51.1 dB at slow, -40 C (51.1 dB to 54.6 dB) | extracted | met |
+| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -51.1 dBc at fast (-72.4 dBc to -51.1 dBc), -58.1 dBc at tt | extracted | met; stretch missed |
+| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -66.1 dBc at slow (-73.8 dBc to -66.1 dBc), -69.2 dBc at tt | extracted | met |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 653 uV at fast, 125 C (504 uV to 653 uV at the eight runs that gave a value; slow at -40 C gave none in this run, 476 uV with the search count raised afterwards) | extracted | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.68 % (K15, fast) and -2.84 % (K30, fast); 0.56 % and 1.25 % at slow | extracted | met |
+| test_k15_typical, test_k30_typical | K15 and K30 at tt against the committed constants (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | 0.0007 % and -0.043 % | extracted | met |
+| power | Power, TEST low, tt | at most 60 mW | 56.9 mW | extracted | met |
+| pm_follower | Least follower-loop phase margin | at least 55 degrees | 76.8 degrees at slow, -40 C (76.8 to 78.8 degrees) | extracted | met |
+| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 68.9 degrees at slow, -40 C (68.9 to 74.6 degrees) | extracted | met |
+| gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 75.6 degrees at tt, -40 C (75.6 to 78.4 degrees) | extracted | met, SIGNOFF PASS |
 | buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | schematic | met |
 | model_fc | Model against transistors, cutoff | at most 3 % | no model yet | none | open |
-| window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 16.6 mV (extracted) and 0.6 mV (schematic), both at fast | extracted, schematic | met |
-| window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 15.9 mV (extracted) and 43.7 mV (schematic) | extracted, schematic | met |
-| passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.70 dB and -0.59 dB | extracted | met |
-| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 110 uA at slow, -40 C (110 uA to 192 uA) | extracted | met |
-| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.7e-6 uA at slow, 125 C | extracted | met |
+| window_gm, window_gmbuf | Follower margin at 0.40 V per side (project rows) | at least 0 mV | 23.0 mV (extracted) and 0.7 mV (schematic), both at fast | extracted, schematic | met |
+| window_gm_stack, window_gmbuf_stack | Least source and cascode margin, input and output at 0.40 V per side (project rows) | at least 0 mV | 19.0 mV (extracted) and 43.8 mV (schematic) | extracted, schematic | met |
+| passband_gain_15, passband_gain_30 | Gain at fc/100 (project rows) | -1 dB to 1 dB | -0.68 dB and -0.59 dB | extracted | met |
+| startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 101 uA at slow, -40 C (101 uA to 197 uA) | extracted | met |
+| pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.4e-6 uA at slow, 125 C | extracted | met |
 | vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | schematic | met |
-| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 199 mV and 235 mV at slow | extracted | met |
-| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 12 and 24 | extracted | met |
+| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 206 mV and 242 mV at slow | extracted | met |
+| test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | extracted | met |
+| function_residual | What the fitted 2 MHz sine leaves (project row) | at most 1 % | 0.064 % at fast | extracted | met |
+| function_vcm_load | Largest node common mode from VCMREF with 100 nF on VCM and the inputs still near ground (project row) | at most 200 mV | 27.8 mV at slow | extracted | met |
 
-The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only and stand in report.json. The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
+The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only: over 30 mismatch samples at tt, 3 sigma of the output offset is -474 mV to +523 mV at VTUNE = 0 V, -151 mV to +167 mV at VDD/2 and -32 mV to +33 mV at VDD (extracted; the cure waits for the cell work, design review W6). The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
 
 ## 4. Use
 
@@ -95,30 +97,43 @@ The test command, which `.ci/run` calls, netlists the cells, builds and extracts
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
-`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI. Both were run on 23 December 2026 on the schematics, before gm was drawn, and have not been run again on the extraction. Over the 10 samples the mean K15 is 0.87310 with a sigma of 1.27 percent, and the mean K30 is 0.81838 with a sigma of 0.92 percent (`doc/records/kspread.md`). `make crossings` found the windows short at ss devices with low R and C at 3.0 V (`signoff/pending`). The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value.
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI, and both were run on 24 December 2026 on the extracted gm (commit 39b6fc9). Over the 10 samples the mean K15 is 0.86870 with a sigma of 0.90 percent and the mean K30 is 0.82987 with a sigma of 0.63 percent; the means lie 0.29 percent and 0.09 percent below the committed K15 = 0.87125 and K30 = 0.83058, about one standard error of ten samples or less (0.28 percent and 0.20 percent). At the crossings the windows are short at ss devices with low R and C at 3.0 V, and at ff devices with high R and C and 3.6 V the 2 MHz gain is -1.04 dB at 125 C and startup_sink misses on the output nodes only; `signoff/pending` gives each with its analysis. The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value (-3.5 percent to +4.6 percent, inside the 5 percent of test_ratio_15 and test_ratio_30).
 
 ## 5. Benches
 
-The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 kOhm and TEST with 1 ns edges, feed IREF with 50 uA, sink 20 uA from VCM, and load the outputs with RL and 2 pF of cap_cmim per side and SLICE with 0.2 pF (`benches/harness.spice`). The 15 MHz and 30 MHz settings are found by each bench's own search at its corner and temperature, and a setting that cannot be reached prints no value. The benches are listed below with their time in the last whole run.
+The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 kOhm and TEST through 1 kOhm with 1 ns edges, feed IREF with 50 uA, and load VCM with a kit nMOS mirror that sinks 20 uA, with 0 nF or 100 nF beside it; IREF and VTUNE scale with the supply, so that they rise with it in a supply ramp. The outputs carry RL and 2 pF of cap_cmim per side and SLICE 0.2 pF (`benches/harness.spice`). Each command bench first ramps the supply from 0 V over 1 us and takes the node voltages at 3 us as the nodesets of its later decks. The 15 MHz and 30 MHz settings are found by each bench's own search at its corner and temperature: secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target, until fc lies within 0.05 percent of the target, and a bench fails when its setting's cutoff is more than 0.2 percent off. All the AC sweeps of a bench come from one ngspice session that sets VTUNE with alter (`tcl/spice.tcl`). The decks that start from an operating point solve with KLU; the supply ramps and the noise analysis keep Sparse. The benches are listed below with their time in the last whole run.
 
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2 | 3 | 77 s | 222 s |
-| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD, 3.0 V and 3.6 V | 18 | 36 s | 558 s |
-| ac | Tcl, searches for both settings, AC | 9 | 182 s | 1559 s |
-| im3 | Tcl, searches, two tones, single-bin DFT from 1 us to 2 us | 3 | 294 s | 869 s |
-| noise | Tcl, search, .noise from 10 kHz to 90 MHz | 9 | 90 s | 734 s |
-| testmode | Tcl, searches, AC, transient with TEST rising, seeded source noise | 3 | 826 s | 2429 s |
-| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 15 s | 15 s |
-| stab | Tcl, Tian's two injections at M2's gate (gm, gmbuf, replica) and at each node's CMFB sense nets | 9 | 127 s | 1081 s |
-| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 3 s |
-| offset | deck, supply ramp, VTUNE = 0 V, 30 mismatch samples | 33 | 22 s | 564 s |
-| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 2 s | 31 s |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 2 s |
-| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 18 s | 85 s |
-| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net | 9 | 28 s | 211 s |
+| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2, single-bin DFT over whole periods | 3 | 73 s | 204 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD in one session, 3.0 V and 3.6 V | 18 | 22 s | 342 s |
+| ac | Tcl, searches for both settings and the fine sweeps to 6 fc, in one session | 9 | 31 s | 253 s |
+| im3 | Tcl, searches, the two settings' two-tone transients side by side (trapezoidal rule, 0.6 ns), single-bin DFT from 0.5 us to 1.5 us | 3 | 84 s | 243 s |
+| noise | Tcl, search, .noise from 10 kHz to 90 MHz (Sparse), each device's named sources summed | 9 | 56 s | 328 s |
+| testmode | Tcl, searches, the two settings' transients side by side with TEST rising and a seeded 50 ns kick (trapezoidal rule, 0.7 ns), SLICE edges from 2 us to 3 us after TEST | 3 | 147 s | 425 s |
+| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 18 s | 18 s |
+| stab | Tcl, one deck a temperature: Tian's two injections at every distinct loop, the gm followers and the CMFB of v1, v2 and v3 at VTUNE = 0 V and VDD, the buffer's two loops and the replica once, the replica also with 100 nF on VCM; G3b, G5b and G6b share the loops of G3a, G5a and G6a, identical cells with the same inputs on the same node | 9 | 91 s | 659 s |
+| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 8 s |
+| offset | deck, supply ramp, 30 mismatch samples, output offset at VTUNE = 0 V, VDD/2 and VDD in each | 33 | 22 s | 631 s |
+| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 3 s | 38 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 3 s |
+| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 20 s | 87 s |
+| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net, VTUNE = 0 V and VDD side by side | 9 | 10 s | 70 s |
 
-The times are wall times of each run, taken from its run folder, in the clean-clone CI run of 23 December 2026 on the extracted gm (commit 2999199), which had the 8 cores to itself. That CI run took 1414 s in all, of which 1269 s were the filter's spec check. The longest run, testmode at 826 s, sets the floor of the CI time; on the schematic it took 505 s in the first whole run.
+The times are wall times of each run, taken from its run folder by `tools/runtimes.tcl`, in the clean-clone CI run of 24 December 2026 on commit a396e67, on a machine of this kind with 8 cores to itself (AMD EPYC). That CI run (`.ci/run` with an empty HOME) took 531 s of wall time and 3421 s of CPU time (57 CPU minutes, user and system, by /usr/bin/time), of which 418 s of wall time were the filter's spec check; its longest run was testmode at 147 s. The CI run of 7427a33 on a slower machine of this kind had taken 57 minutes and 355 CPU minutes, with testmode stopped at its 30 minute limit.
+
+The CPU time of the five costliest benches at tt was measured on one machine within one hour: `signoff sim signoff/rangmc.toml BENCH --corner tt -j 1` for ac, noise, im3, testmode and stab side by side, each timed by /usr/bin/time (user and system), on a clone of 7427a33 from 06:28 to 06:45 UTC and on a clone of 90f724c, which has every CPU repair, from 06:45 to 06:49 UTC on 24 December 2026 (8 cores). The anchor's 5 ns step (39b6fc9) came after it and adds about a quarter to each supply ramp.
+
+| Bench at tt | 7427a33 (s) | 90f724c (s) | Share |
+|---|---|---|---|
+| ac | 491.0 | 108.5 | 22 % |
+| noise | 278.9 | 100.2 | 36 % |
+| im3 | 329.1 | 125.4 | 38 % |
+| testmode | 1004.6 | 207.9 | 21 % |
+| stab | 449.2 | 185.7 | 41 % |
+| all five | 2552.8 | 727.7 | 28.5 % |
+
+The two commits' figures differ, because the extraction's resistor heads and the node capacitors changed between them (`doc/failures.md`, section 5, item 8, and `doc/ripple.md`, section 5). At 90f724c every figure of the five benches at tt equals that of the same benches before the CPU repairs of `doc/failures.md`, section 3, item 12 (commit 6b524fb) to its printed digits, except fosc and IM3, whose transients changed their integration. Where the CPU went and what was changed is in `doc/failures.md`, section 3, items 11 and 12.
 
 ## 6. Files
 

@@ -26,7 +26,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 20. **Noise rose with the stack.** Every source in the chain gave up degeneration to make room for the swing, so the unit cell's Gamma rose from about 21 to about 35 and noise_30 rose to 552 uV to 672 uV at tt. It stays listed in `signoff/pending`.
 21. **IM3 at the 15 MHz setting at fast.** im3_15 was -48.8 dBc at fast against -50 dBc. In the filter the third-order products appear at v2 and v3 (-48.4 dBc at v2) and not at v1, and they grow as the cube of v2's swing. In one gm driven with the two tones, X follows the input at -75 dBc while the output current is at -65 dBc, so the products arise in the current path after the core resistor. Replacing the core resistors by ideal ones, removing the latch pull-downs or raising the CMFB sense resistors changed nothing; widening M1, M2, the second cascode or the level-shift capacitor moved the figure by less than 0.5 dB; doubling the core resistor (half the signal current and half G) removed 11 dB. The cell's IM3 depends on where the tuning transistor sits: with the transistor at 88 um the 15 MHz setting moves from VTUNE = 1.61 V to 2.12 V at fast, where the cell gives -68 dBc to -76 dBc instead of -65 dBc. The tuning transistor is now 88 um (44 um before). In the filter im3_15 became -50.5 dBc at fast, -56.5 dBc at tt and -66.2 dBc at slow (im3 bench, one corner each). ripple_30 at fast rose by 0.02 dB, and the tuning range at fast became 4.3 MHz to 54 MHz. The fast corner has 0.5 dB of margin left, and the 60 dBc goal at tt is still missed.
 22. **Windows short at ss devices with low R and C.** make crossings gave window_gm -76 mV, window_gmbuf -101 mV and window_gm_stack -7.6 mV at ss, 3.0 V and res and cap bcs. The replica in bias sets VCMREF with a fixed level-shift current through rppd, so VCMREF rises where rppd is low, and M2 loses its room at the top of the window. Open, and listed in `signoff/pending`. A shift current inverse to the resistor, like VBSH, would remove it.
-23. **Output nodes at ff devices with high R and C.** make crossings gave startup_sink -361 uA at ff, 3.6 V, res and cap wcs and -40 C, on the output nodes only, and function -1.02 dB at 125 C. Not analysed yet, and listed in `signoff/pending`.
+23. **Output nodes at ff devices with high R and C.** make crossings gave startup_sink -361 uA at ff, 3.6 V, res and cap wcs and -40 C, on the output nodes only, and function -1.02 dB at 125 C (-1.04 dB on the extraction). The startup bench holds every node, gmbuf's input v3 among them, at one level. With v3 held 1.20 V to 1.40 V above VCMREF, where gmbuf's followers have left their window, gmbuf pushes its outputs up (-361 uA at 1.27 V); at every other level from VCMREF + 0.40 V to VDD they sink. With v3 left at its operating point (26 mV above VCMREF) and the outputs alone held, they sink 41 uA or more at every level from VCMREF + 0.40 V to VDD and cross zero only at their own set point, 0.35 V above VCMREF; and v1, v2 and v3 sink 230 uA or more at every level, so v3 cannot stay above its window. The figure is therefore the held input's, not a latch (startup deck of that crossing at -40 C with the sweep printed, and the same deck with only the outputs held). At 125 C the 2 MHz gain of the function bench is -1.04 dB because VTUNE = VDD/2 puts the cutoff near 7 MHz there: the gain is -0.76 dB at 10 kHz, the cells' output conductance against a G that is lowest with high resistors and low VTUNE, and the tone at 0.29 fc sits in the first ripple trough, 0.28 dB deeper, where the ac bench at that crossing gives ripple_15 1.04 dB and ripple_30 1.13 dB at 125 C (AC analysis of the same deck, -1.039 dB at 2 MHz). Both stay listed in `signoff/pending`; the output conductance and the ripple belong to the cell work.
 24. **gmbuf's CMFB pair without its dummy.** gmbuf's MCMS drained straight into VSS while MCMR drained into the diode MD, the offset that item 12 removed from gm. MCMS now drains into a dummy of MD with its own degeneration, as in gm. The buffer's output common mode fell by 8 mV to 9 mV (0.256 V to 0.248 V above VCMREF at tt and 3.3 V), from the operating point of one gmbuf schematic with bias at tt, ss with res wcs at -40 C, and ff with res bcs and typical at 125 C.
 
 ## 2. Test-mode cells
@@ -64,7 +64,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 5. **Repeated noise generator names.** The kit's PSP models print their flicker source twice under one name, the first time as zero. The noise bench kept the last value of a name, which was right only because the zero came first. measure::noise_summary sums a repeated name in power, and is tested with the repeats in both orders.
 6. **Gain from peak-to-peak values.** The function bench took its gain from the peak-to-peak output and input, so an oscillation riding on a weak 2 MHz tone could pass. The gain is now a single-bin DFT over four whole periods, and the rms of what the fitted sine leaves is printed beside it and bounded by the row function_residual.
 
-5. **Setting search settled on a wrong VTUNE.** measure::bisect ran a fixed count of full AC sweeps from 10 kHz to 1 GHz, about 14 for each setting, and returned the nearest VTUNE it had tried with no tolerance, so a step in the cutoff across the target would have given, for example, a 13 MHz setting for 15 MHz with no error (design review, section 4, W8). measure::find_setting now takes secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target at 100 points a decade. It returns only a VTUNE whose own sweep puts fc within 0.05 percent of the target, and fails when its count of 10 runs is spent, when its bracket closes on a step, or when the cutoffs come out of order. The ac bench also fails when its fine sweep at the setting puts fc more than 0.2 percent off. At tt on the extracted gm a setting took 3 to 5 AC runs, and the CPU time fell from 392 s to 173 s for ac (three temperatures), from 211 s to 123 s for noise and from 288 s to 196 s for im3. The first version treated a cutoff that stands still within 1e-7 at the top of the tuning range (44.07 MHz from VTUNE = 3.09 V to 3.3 V at tt and -40 C) as out of order and stopped the noise bench. Cutoffs within 1e-5 in log now count as equal.
+5. **Setting search settled on a wrong VTUNE.** measure::bisect ran a fixed count of full AC sweeps from 10 kHz to 1 GHz, about 14 for each setting, and returned the nearest VTUNE it had tried with no tolerance, so a step in the cutoff across the target would have given, for example, a 13 MHz setting for 15 MHz with no error (design review, section 4, W8). measure::find_setting now takes secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target at 100 points a decade. It returns only a VTUNE whose own sweep puts fc within 0.05 percent of the target, and fails when its count of 10 runs is spent, when its bracket closes on a step, or when the cutoffs come out of order. The ac bench also fails when its fine sweep at the setting puts fc more than 0.2 percent off. At tt on the extracted gm a setting took 3 to 5 AC runs, and the CPU time fell from 392 s to 173 s for ac (three temperatures), from 211 s to 123 s for noise and from 288 s to 196 s for im3. The first version treated a cutoff that stands still within 1e-7 at the top of the tuning range (44.07 MHz from VTUNE = 3.09 V to 3.3 V at tt and -40 C) as out of order and stopped the noise bench. Cutoffs within 1e-5 in log now count as equal. In the clean-clone CI run of 24 December 2026 (a396e67) the noise bench's 30 MHz search at slow and -40 C spent its 10 runs and gave no value, which the open noise_30 row hid in the verdict: there the 30 MHz setting lies where fc flattens towards the top of its range (31.6 MHz), and the noise bench has no earlier cutoffs to seed its search. The count is now 16; that search takes 11 runs, and a test holds the search to that recorded cutoff.
 
 ## 5. Drawn gm
 
