@@ -47,7 +47,7 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of 24 December 2026 on commit a396e67 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
+The figures below are from the clean-clone CI run of 24 December 2026 on commit c09e3e3 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
 
 | Row | Figure | Limit | Worst (range) | Source | Status |
 |---|---|---|---|---|---|
@@ -59,9 +59,9 @@ The figures below are from the clean-clone CI run of 24 December 2026 on commit 
 | stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 51.1 dB at slow, -40 C (51.1 dB to 54.6 dB) | extracted | met |
 | im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -51.1 dBc at fast (-72.4 dBc to -51.1 dBc), -58.1 dBc at tt | extracted | met; stretch missed |
 | im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -66.1 dBc at slow (-73.8 dBc to -66.1 dBc), -69.2 dBc at tt | extracted | met |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 653 uV at fast, 125 C (504 uV to 653 uV at the eight runs that gave a value; slow at -40 C gave none in this run, 476 uV with the search count raised afterwards) | extracted | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.68 % (K15, fast) and -2.84 % (K30, fast); 0.56 % and 1.25 % at slow | extracted | met |
-| test_k15_typical, test_k30_typical | K15 and K30 at tt against the committed constants (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | 0.0007 % and -0.043 % | extracted | met |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 653 uV at fast, 125 C (476 uV to 653 uV) | extracted | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.69 % (K15, fast) and -2.80 % (K30, fast); 0.56 % and 1.29 % at slow | extracted | met |
+| test_k15_typical, test_k30_typical | K15 and K30 at tt against the committed constants (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | -0.0005 % and -0.0004 % | extracted | met |
 | power | Power, TEST low, tt | at most 60 mW | 56.9 mW | extracted | met |
 | pm_follower | Least follower-loop phase margin | at least 55 degrees | 76.8 degrees at slow, -40 C (76.8 to 78.8 degrees) | extracted | met |
 | pm_cmfb | Least CMFB phase margin | at least 55 degrees | 68.9 degrees at slow, -40 C (68.9 to 74.6 degrees) | extracted | met |
@@ -97,7 +97,7 @@ The test command, which `.ci/run` calls, netlists the cells, builds and extracts
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
-`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI, and both were run on 24 December 2026 on the extracted gm (commit 39b6fc9). Over the 10 samples the mean K15 is 0.86870 with a sigma of 0.90 percent and the mean K30 is 0.82987 with a sigma of 0.63 percent; the means lie 0.29 percent and 0.09 percent below the committed K15 = 0.87125 and K30 = 0.83058, about one standard error of ten samples or less (0.28 percent and 0.20 percent). At the crossings the windows are short at ss devices with low R and C at 3.0 V, and at ff devices with high R and C and 3.6 V the 2 MHz gain is -1.04 dB at 125 C and startup_sink misses on the output nodes only; `signoff/pending` gives each with its analysis. The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value (-3.5 percent to +4.6 percent, inside the 5 percent of test_ratio_15 and test_ratio_30).
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI, and both were run on 24 December 2026 on the extracted gm (commit 39b6fc9). Over the 10 samples the mean K15 is 0.86870 with a sigma of 0.90 percent and the mean K30 is 0.82987 with a sigma of 0.63 percent; the means lie 0.29 percent and 0.04 percent below the committed K15 = 0.87126 and K30 = 0.83023 (the record compares them with the constants committed when it was made, 0.87125 and 0.83058, before `make ktest` was run again with the 5 ns anchor), about one standard error of ten samples or less (0.28 percent and 0.20 percent). At the crossings the windows are short at ss devices with low R and C at 3.0 V, and at ff devices with high R and C and 3.6 V the 2 MHz gain is -1.04 dB at 125 C and startup_sink misses on the output nodes only; `signoff/pending` gives each with its analysis. The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value (-3.5 percent to +4.6 percent, inside the 5 percent of test_ratio_15 and test_ratio_30).
 
 ## 5. Benches
 
@@ -105,35 +105,37 @@ The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 k
 
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2, single-bin DFT over whole periods | 3 | 73 s | 204 s |
-| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD in one session, 3.0 V and 3.6 V | 18 | 22 s | 342 s |
-| ac | Tcl, searches for both settings and the fine sweeps to 6 fc, in one session | 9 | 31 s | 253 s |
-| im3 | Tcl, searches, the two settings' two-tone transients side by side (trapezoidal rule, 0.6 ns), single-bin DFT from 0.5 us to 1.5 us | 3 | 84 s | 243 s |
-| noise | Tcl, search, .noise from 10 kHz to 90 MHz (Sparse), each device's named sources summed | 9 | 56 s | 328 s |
-| testmode | Tcl, searches, the two settings' transients side by side with TEST rising and a seeded 50 ns kick (trapezoidal rule, 0.7 ns), SLICE edges from 2 us to 3 us after TEST | 3 | 147 s | 425 s |
-| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 18 s | 18 s |
-| stab | Tcl, one deck a temperature: Tian's two injections at every distinct loop, the gm followers and the CMFB of v1, v2 and v3 at VTUNE = 0 V and VDD, the buffer's two loops and the replica once, the replica also with 100 nF on VCM; G3b, G5b and G6b share the loops of G3a, G5a and G6a, identical cells with the same inputs on the same node | 9 | 91 s | 659 s |
-| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 8 s |
-| offset | deck, supply ramp, 30 mismatch samples, output offset at VTUNE = 0 V, VDD/2 and VDD in each | 33 | 22 s | 631 s |
-| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 3 s | 38 s |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 3 s |
-| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 20 s | 87 s |
-| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net, VTUNE = 0 V and VDD side by side | 9 | 10 s | 70 s |
+| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2, single-bin DFT over whole periods | 3 | 96 s | 277 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD in one session, 3.0 V and 3.6 V | 18 | 33 s | 457 s |
+| ac | Tcl, searches for both settings and the fine sweeps to 6 fc, in one session | 9 | 34 s | 272 s |
+| im3 | Tcl, searches, the two settings' two-tone transients side by side (trapezoidal rule, 0.6 ns), single-bin DFT from 0.5 us to 1.5 us | 3 | 77 s | 217 s |
+| noise | Tcl, search, .noise from 10 kHz to 90 MHz (Sparse), each device's named sources summed | 9 | 45 s | 290 s |
+| testmode | Tcl, searches, the two settings' transients side by side with TEST rising and a seeded 50 ns kick (trapezoidal rule, 0.7 ns), SLICE edges from 2 us to 3 us after TEST | 3 | 127 s | 372 s |
+| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 14 s | 14 s |
+| stab | Tcl, one deck a temperature: Tian's two injections at every distinct loop, the gm followers and the CMFB of v1, v2 and v3 at VTUNE = 0 V and VDD, the buffer's two loops and the replica once, the replica also with 100 nF on VCM; G3b, G5b and G6b share the loops of G3a, G5a and G6a, identical cells with the same inputs on the same node | 9 | 84 s | 637 s |
+| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 6 s |
+| offset | deck, supply ramp, 30 mismatch samples, output offset at VTUNE = 0 V, VDD/2 and VDD in each | 33 | 21 s | 579 s |
+| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 3 s | 34 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 4 s |
+| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 21 s | 89 s |
+| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net, VTUNE = 0 V and VDD side by side | 9 | 17 s | 109 s |
 
-The times are wall times of each run, taken from its run folder by `tools/runtimes.tcl`, in the clean-clone CI run of 24 December 2026 on commit a396e67, on a machine of this kind with 8 cores to itself (AMD EPYC). That CI run (`.ci/run` with an empty HOME) took 531 s of wall time and 3421 s of CPU time (57 CPU minutes, user and system, by /usr/bin/time), of which 418 s of wall time were the filter's spec check; its longest run was testmode at 147 s. The CI run of 7427a33 on a slower machine of this kind had taken 57 minutes and 355 CPU minutes, with testmode stopped at its 30 minute limit.
+The times are wall times of each run, taken from its run folder by `tools/runtimes.tcl`, in the clean-clone CI run of 24 December 2026 on commit c09e3e3, on a machine of this kind with 8 cores (AMD EPYC), to itself but for a 25 s build of another clone. That CI run (`.ci/run` with an empty HOME) took 551 s of wall time and 3491 s of CPU time (58 CPU minutes, user and system, by /usr/bin/time), of which 419 s of wall time were the filter's spec check; its longest run was testmode at 127 s. The CI run of 7427a33 on a slower machine of this kind had taken 57 minutes and 355 CPU minutes, with testmode stopped at its 30 minute limit.
 
-The CPU time of the five costliest benches at tt was measured on one machine within one hour: `signoff sim signoff/rangmc.toml BENCH --corner tt -j 1` for ac, noise, im3, testmode and stab side by side, each timed by /usr/bin/time (user and system), on a clone of 7427a33 from 06:28 to 06:45 UTC and on a clone of 90f724c, which has every CPU repair, from 06:45 to 06:49 UTC on 24 December 2026 (8 cores). The anchor's 5 ns step (39b6fc9) came after it and adds about a quarter to each supply ramp.
+The CPU time of the five costliest benches at tt was measured on one machine within one hour: `signoff sim signoff/rangmc.toml BENCH --corner tt -j 1` for ac, noise, im3, testmode and stab side by side, each timed by /usr/bin/time (user and system), on a clone of 7427a33 from 07:51 to 08:03 UTC and on a clone of c09e3e3, the commit of the CI run above, from 08:03 to 08:05 UTC on 24 December 2026 (8 cores).
 
-| Bench at tt | 7427a33 (s) | 90f724c (s) | Share |
+| Bench at tt | 7427a33 (s) | c09e3e3 (s) | Share |
 |---|---|---|---|
-| ac | 491.0 | 108.5 | 22 % |
-| noise | 278.9 | 100.2 | 36 % |
-| im3 | 329.1 | 125.4 | 38 % |
-| testmode | 1004.6 | 207.9 | 21 % |
-| stab | 449.2 | 185.7 | 41 % |
-| all five | 2552.8 | 727.7 | 28.5 % |
+| ac | 392.9 | 75.6 | 19 % |
+| noise | 211.1 | 72.1 | 34 % |
+| im3 | 242.5 | 80.8 | 33 % |
+| testmode | 700.1 | 138.6 | 20 % |
+| stab | 355.6 | 151.8 | 43 % |
+| all five | 1902.2 | 518.9 | 27.3 % |
 
-The two commits' figures differ, because the extraction's resistor heads and the node capacitors changed between them (`doc/failures.md`, section 5, item 8, and `doc/ripple.md`, section 5). At 90f724c every figure of the five benches at tt equals that of the same benches before the CPU repairs of `doc/failures.md`, section 3, item 12 (commit 6b524fb) to its printed digits, except fosc and IM3, whose transients changed their integration. Where the CPU went and what was changed is in `doc/failures.md`, section 3, items 11 and 12.
+An hour earlier the same comparison, against 90f724c (before the 5 ns anchor and the search count of 16), gave 2552.8 s against 727.7 s (28.5 percent): the machine's speed moved by about a quarter within two hours, which is why both sides are measured in one sitting.
+
+The two commits' figures differ, because the extraction's resistor heads and the node capacitors changed between them (`doc/failures.md`, section 5, item 8, and `doc/ripple.md`, section 5). At c09e3e3 every figure of the five benches at tt equals that of the same benches before the CPU repairs of `doc/failures.md`, section 3, item 12 (commit 6b524fb) to its printed digits, except fosc and IM3, whose transients changed their integration. Where the CPU went and what was changed is in `doc/failures.md`, section 3, items 11 and 12.
 
 ## 6. Files
 

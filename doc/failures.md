@@ -53,7 +53,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 11. **Slow test-mode transient.** The testmode bench started the oscillation with a trrandom source of 1 ns steps that ran through the whole 3.3 us, and its deck had no save line. ngspice therefore placed a breakpoint every nanosecond and kept every node, and on a slower machine one transient took 14 minutes and the bench reached its 30-minute limit (design review, section 4, W1). The source is now a Gaussian PWL kick of the same size and a fixed seed for the first 50 ns after TEST rises, zero after it, and only SLICE, v2 and v3 are saved, as are only the outputs in the im3 bench. At tt on the extracted gm the two test transients took 194 s and 267 s against 326 s and 416 s, and the bench as a whole 511 s of CPU time against 887 s. The oscillation still starts, with 13 and 24 edges in the count window. The maximum step stays 0.5 ns, because 1 ns saved only 12 to 28 percent of the time and moved fosc by up to 0.22 percent from a 0.25 ns run, where 0.5 ns moved it by up to 0.08 percent. K15 moved by -0.04 percent and K30 by -0.10 percent, and `make ktest` remade them.
 
-12. **CI still costly after the first repairs.** After item 11 and the new setting search (section 4), the ac, noise, im3, testmode and stab benches still took two thirds of 7427a33's CPU time at tt, against the third that was wanted. Single runs at tt, 27 C showed where it went. Every deck paid about 2.7 s to read the netlist and set its devices up before it solved anything. An operating point took about 1.6 s, nearly all of it in ngspice's handling of the 1026 nodesets from the supply ramp (about 1.5 ms for each nodeset and operating point): a Newton step took 78 ms with the nodesets and 4 ms without them. Every AC sweep kept every node of the filter, which took a quarter of a stab deck's time. Gear integration needed small steps in the test and IM3 transients to keep its phase error down. The AC runs of a bench now share one ngspice session that sets VTUNE with alter (tcl/spice.tcl), the 440 nodesets of the kit resistors' thermal nodes and the MIM capacitors' inner nodes are left out (the operating point takes the same 21 Newton steps to the same node voltages), the decks that start from an operating point solve with KLU, AC runs keep only the vectors that they read, each temperature's stab loops are one deck, and the test and IM3 transients run with the trapezoidal rule at 0.7 ns and 0.6 ns: fosc lies closer to a Gear run at 0.25 ns than it did with Gear at 0.5 ns, and IM3 within 0.05 dB of a Gear run at 0.2 ns, as with Gear at 0.4 ns. KLU refused nodesets on three nodes that no device holds with a conductance of its own (the harness's cm and tuneset and gmbuf's rmid), which are left without one; a log with that warning now fails its run, and the supply ramp from 0 V stays on Sparse, where KLU had not passed 0.7 us of 3 us after 300 s. Every figure at tt stayed the same to its printed digits except those of the two changed transients: fosc rose by 0.02 and 0.07 percent, and `make ktest` remade K15 and K30, and IM3 moved by -0.03 dB and +0.08 dB. The session's first version did not wait for its ngspice at the end, so that ngspice's CPU time was missing from the bench's, which made a first comparison look better than it was; the session now ends with the bench and its end is tested. On one machine within one hour, the five benches at tt took 727.7 s of CPU time against 2552.8 s on a clone of 7427a33 (28.5 percent; README, section 5).
+12. **CI still costly after the first repairs.** After item 11 and the new setting search (section 4), the ac, noise, im3, testmode and stab benches still took two thirds of 7427a33's CPU time at tt, against the third that was wanted. Single runs at tt, 27 C showed where it went. Every deck paid about 2.7 s to read the netlist and set its devices up before it solved anything. An operating point took about 1.6 s, nearly all of it in ngspice's handling of the 1026 nodesets from the supply ramp (about 1.5 ms for each nodeset and operating point): a Newton step took 78 ms with the nodesets and 4 ms without them. Every AC sweep kept every node of the filter, which took a quarter of a stab deck's time. Gear integration needed small steps in the test and IM3 transients to keep its phase error down. The AC runs of a bench now share one ngspice session that sets VTUNE with alter (tcl/spice.tcl), the 440 nodesets of the kit resistors' thermal nodes and the MIM capacitors' inner nodes are left out (the operating point takes the same 21 Newton steps to the same node voltages), the decks that start from an operating point solve with KLU, AC runs keep only the vectors that they read, each temperature's stab loops are one deck, and the test and IM3 transients run with the trapezoidal rule at 0.7 ns and 0.6 ns: fosc lies closer to a Gear run at 0.25 ns than it did with Gear at 0.5 ns, and IM3 within 0.05 dB of a Gear run at 0.2 ns, as with Gear at 0.4 ns. KLU refused nodesets on three nodes that no device holds with a conductance of its own (the harness's cm and tuneset and gmbuf's rmid), which are left without one; a log with that warning now fails its run, and the supply ramp from 0 V stays on Sparse, where KLU had not passed 0.7 us of 3 us after 300 s. Every figure at tt stayed the same to its printed digits except those of the two changed transients: fosc rose by 0.02 and 0.07 percent, and `make ktest` remade K15 and K30, and IM3 moved by -0.03 dB and +0.08 dB. The session's first version did not wait for its ngspice at the end, so that ngspice's CPU time was missing from the bench's, which made a first comparison look better than it was; the session now ends with the bench and its end is tested. On one machine within one hour, the five benches at tt took 727.7 s of CPU time against 2552.8 s on a clone of 7427a33 (28.5 percent), and in a later sitting, with the 5 ns anchor and the search count of 16, 518.9 s against 1902.2 s (27.3 percent; README, section 5).
 
 ## 4. Measurement procedures
 
