@@ -122,8 +122,6 @@ proc spice::prepare {folder name text} {
 
 # The log of an ended run, or an error where the run failed
 proc spice::check {name logPath status message} {
-    variable errorPatterns
-
     if {![file isfile $logPath]} {
         error "spice::run: deck $name left no log $logPath ($message)"
     }
@@ -134,17 +132,28 @@ proc spice::check {name logPath status message} {
     if {$status} {
         error "spice::run: ngspice failed on deck $name, see $logPath"
     }
+    set found [void_line $logText]
+    if {$found ne ""} {
+        lassign $found lineNumber line
+        error "spice::run: deck $name failed, see $logPath line $lineNumber: $line"
+    }
+    return $logText
+}
+
+# The first line of TEXT that voids a run, as {number line} with the line
+# trimmed, or "" where there is none
+proc spice::void_line {text} {
+    variable errorPatterns
     set lineNumber 0
-    foreach line [split $logText \n] {
+    foreach line [split $text \n] {
         incr lineNumber
         foreach pattern $errorPatterns {
             if {[regexp -- $pattern $line]} {
-                error "spice::run: deck $name failed, see $logPath line $lineNumber:\
-                    [string trim $line]"
+                return [list $lineNumber [string trim $line]]
             }
         }
     }
-    return $logText
+    return ""
 }
 
 # ============================================================================
@@ -180,7 +189,6 @@ proc spice::open_session {folder name text} {
 # Sends COMMANDS, a list of ngspice commands, to the session held in the
 # caller's variable SESSIONVAR, and returns the output they gave
 proc spice::session_step {sessionVar commands} {
-    variable errorPatterns
     upvar 1 $sessionVar session
     set channel [dict get $session channel]
     set name [dict get $session name]
@@ -214,15 +222,13 @@ proc spice::session_step {sessionVar commands} {
         error "spice::session_step: ngspice of deck $name ended before step\
             [dict get $session steps] was done, see $logPath"
     }
-    foreach line $output {
-        foreach pattern $errorPatterns {
-            if {[regexp -- $pattern $line]} {
-                error "spice::session_step: deck $name failed at step\
-                    [dict get $session steps], see $logPath: [string trim $line]"
-            }
-        }
+    set text [join $output \n]
+    set found [void_line $text]
+    if {$found ne ""} {
+        error "spice::session_step: deck $name failed at step\
+            [dict get $session steps], see $logPath: [lindex $found 1]"
     }
-    return [join $output \n]
+    return $text
 }
 
 # Ends the session's ngspice and waits for it
