@@ -35,13 +35,16 @@ wrdata @RUN@.txt vout
 .endc
 }
 
-# The two settings' transients run side by side, solved by KLU
+# The two settings' transients run side by side on ngspice's Sparse solver.
+# With KLU the two-tone transient of the present netlist fell to steps of
+# 30 ps to 100 ps and ran past the bench's limit at fast, where Sparse keeps
+# the 0.6 ns step (rangmc design failures, section 3).
 set settings [bench::settings {15 30}]
 set decks {}
 dict for {target setting} $settings {
     lassign $setting vtune
     lappend decks [list "rangmc two tones at the $target MHz setting" \
-        [bench::klu][string map [list @VTUNE@ $vtune] $body]]
+        [string map [list @VTUNE@ $vtune] $body]]
 }
 if {[llength $decks] == 0} {
     exit 0

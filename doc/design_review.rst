@@ -405,3 +405,9 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
        step is now 5 ns (``doc/startup.md``, section 5).
      - Every command bench's anchor at every corner and temperature in the
        whole run; the tune bench at that crossing (``make crossings``).
+   * - W15
+     - im3_15 -48.6 dBc at ff, bcs, 3.0 V and 125 C, where no row ran.
+     - serious
+     - Tuning transistor 153.6 um (was 88 um), so more of M2's products
+       cancel.
+     - Rows ``im3_15_fast_low_supply``, ``im3_30_fast_low_supply``.

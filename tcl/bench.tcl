@@ -152,14 +152,15 @@ proc bench::table {name} {
 # AC response
 # ----------------------------------------------------------------------------
 
-# The decks that start from an operating point solve with KLU, which gave
-# the same loop gains to all nine printed digits (stab at tt, 27 C) and the
-# same test-mode frequency to 0.001 percent as ngspice's default Sparse, in
-# less time (19 percent less for the test-mode transient at tt, a third less
-# for the stab decks). ngspice's noise analysis refuses KLU,
-# so the noise deck keeps Sparse, and so do the supply ramps from 0 V: from
-# zero supply, KLU fell to steps of 0.25 ns and had not reached 0.7 us of the
-# 3 us ramp after 300 s, where Sparse took 10 s.
+# The AC, stab and test-mode decks solve with KLU, which gave the same loop
+# gains to all nine printed digits (stab at tt, 27 C) and the same test-mode
+# frequency to 0.001 percent as ngspice's default Sparse, in less time (15 to
+# 20 percent less for the test-mode transient, a third less for the stab
+# decks). ngspice's noise analysis refuses KLU, so the noise deck keeps
+# Sparse, and so do the supply ramps from 0 V: from zero supply, KLU fell to
+# steps of 0.25 ns and had not reached 0.7 us of the 3 us ramp after 300 s,
+# where Sparse took 10 s. The two-tone transient keeps Sparse too, because
+# KLU held it to steps of 30 ps to 100 ps on the present netlist.
 proc bench::klu {} {
     return ".options klu"
 }
