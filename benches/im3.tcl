@@ -36,9 +36,10 @@ wrdata @RUN@.txt vout
 }
 
 # The two settings' transients run side by side on ngspice's Sparse solver.
-# With KLU the two-tone transient of the present netlist fell to steps of
-# 30 ps to 100 ps and ran past the bench's limit at fast, where Sparse keeps
-# the 0.6 ns step (rangmc design failures, section 3).
+# KLU took three times as long here, and on a netlist with a wider tuning
+# transistor it fell to steps of 30 ps to 100 ps and ran past the bench's
+# limit at fast, where Sparse kept the 0.6 ns step (rangmc design failures,
+# section 3).
 set settings [bench::settings {15 30}]
 set decks {}
 dict for {target setting} $settings {

@@ -164,12 +164,12 @@ C {devices/lab_pin.sym} 620 1070 0 0 {name=l502 lab=linkn}
 C {devices/lab_pin.sym} 620 1130 0 0 {name=l503 lab=rmid}
 T {R = 2.50 kOhm each as two segments, the layout's A and B pairs, so the
 four contact heads per side are simulated; midpoint left open: G = 0.40 mS at tt} 460 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MTUNE l=0.5u w=153.6u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=MTUNE l=0.5u w=88u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 880 1000 0 0 {name=l73 lab=VTUNE}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l75 lab=ap}
 C {devices/lab_pin.sym} 920 1030 0 0 {name=l76 lab=an}
-T {alpha = 0.074 at VTUNE = 0 (tt), off at VTUNE = VDD; this wide so that the 15 MHz setting sits at a VTUNE where the division's third-order term opposes that of M2's current} 960 990 0 0 0.2 0.2 {}
+T {alpha = 0.12 at VTUNE = 0 (tt), off at VTUNE = VDD; this wide so that the 15 MHz setting sits at a VTUNE where the division adds little IM3} 960 990 0 0 0.2 0.2 {}
 
 T {-------- output sinks --------} 300 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1300 0 0 {name=MNCP l=0.5u w=360u ng=72 m=1 model=sg13_hv_nmos spiceprefix=X}

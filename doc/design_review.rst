@@ -408,6 +408,6 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
    * - W15
      - im3_15 -48.6 dBc at ff, bcs, 3.0 V and 125 C, where no row ran.
      - serious
-     - Tuning transistor 153.6 um (was 88 um), so more of M2's products
-       cancel.
+     - Three recorded attempts missed or broke function; listed. More
+       follower current, in the cell work, gave 6.9 dB in one cell.
      - Rows ``im3_15_fast_low_supply``, ``im3_30_fast_low_supply``.

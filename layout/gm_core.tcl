@@ -176,7 +176,7 @@ proc gm_core::tuning {} {
     variable centre
     variable rows
     set high [dict get $rows high]
-    set device [draw::mos mtune sg13_hv_pmos $centre $high 9.6 0.5 16]
+    set device [draw::mos mtune sg13_hv_pmos $centre $high 5.5 0.5 16]
     lassign [dict get $device even] - - even
     lassign [dict get $device odd] - - odd
     set a [expr {$high + 5.2375}]

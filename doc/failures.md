@@ -28,7 +28,12 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 22. **Windows short at ss devices with low R and C.** make crossings gave window_gm -76 mV, window_gmbuf -101 mV and window_gm_stack -7.6 mV at ss, 3.0 V and res and cap bcs. The replica in bias sets VCMREF with a fixed level-shift current through rppd, so VCMREF rises where rppd is low, and M2 loses its room at the top of the window. Open, and listed in `signoff/pending`. A shift current inverse to the resistor, like VBSH, would remove it.
 23. **Output nodes at ff devices with high R and C.** make crossings gave startup_sink -361 uA at ff, 3.6 V, res and cap wcs and -40 C, on the output nodes only, and function -1.02 dB at 125 C (-1.04 dB on the extraction). The startup bench holds every node, gmbuf's input v3 among them, at one level. With v3 held 1.20 V to 1.40 V above VCMREF, where gmbuf's followers have left their window, gmbuf pushes its outputs up (-361 uA at 1.27 V); at every other level from VCMREF + 0.40 V to VDD they sink. With v3 left at its operating point (26 mV above VCMREF) and the outputs alone held, they sink 41 uA or more at every level from VCMREF + 0.40 V to VDD and cross zero only at their own set point, 0.35 V above VCMREF; and v1, v2 and v3 sink 230 uA or more at every level, so v3 cannot stay above its window. The figure is therefore the held input's, not a latch (startup deck of that crossing at -40 C with the sweep printed, and the same deck with only the outputs held). At 125 C the 2 MHz gain of the function bench is -1.04 dB because VTUNE = VDD/2 puts the cutoff near 7 MHz there: the gain is -0.76 dB at 10 kHz, the cells' output conductance against a G that is lowest with high resistors and low VTUNE, and the tone at 0.29 fc sits in the first ripple trough, 0.28 dB deeper, where the ac bench at that crossing gives ripple_15 1.04 dB and ripple_30 1.13 dB at 125 C (AC analysis of the same deck, -1.039 dB at 2 MHz). Both stay listed in `signoff/pending`; the output conductance and the ripple belong to the cell work.
 24. **gmbuf's CMFB pair without its dummy.** gmbuf's MCMS drained straight into VSS while MCMR drained into the diode MD, the offset that item 12 removed from gm. MCMS now drains into a dummy of MD with its own degeneration, as in gm. The buffer's output common mode fell by 8 mV to 9 mV (0.256 V to 0.248 V above VCMREF at tt and 3.3 V), from the operating point of one gmbuf schematic with bias at tt, ss with res wcs at -40 C, and ff with res bcs and typical at 125 C.
-25. **IM3 at fast devices and 3.0 V.** No im3 row ran at fast devices with bcs passives at 3.0 V, where im3_15 was -48.6 dBc at 125 C (VTUNE = 1.622 V). In that run the differential IM3 was -70.4 dBc at v1, -48.4 dBc at v2, -51.4 dBc at v3 and -48.6 dBc at the outputs. One extracted gm with bias at that corner, driven with both tones at 250 mV differential each, its outputs held and its G at the filter's 155.6 uS, showed where the products come from. M2's differential current carries -67.1 dBc. About half of it passes through M1, whose current also charges the capacitance of the gp and d1 nodes while M2's gate voltage moves with M2's current (-40.5 dBc at gp), and the rest follows from X's error (-71.5 dBc). The output current carries -69.9 dBc at 3.0 V, -72.1 dBc at 3.3 V and -73.5 dBc at 3.6 V at equal G. The current division's own third-order term opposes M2's and grows as the tuning transistor's overdrive falls: at the same corner and G the cell gives -76.8 dBc with a 132 um transistor and -69.6 dBc, of the opposite sign, with 176 um. gmbuf alone adds -58.3 dBc on the same tones, in phase (about 2 dB each from node A's estimated capacitance and from MBP's drain), and was left as it is. In the filter, with only the tuning transistor's width changed in the extracted netlist, im3_15 at fast devices, 3.0 V and 125 C was -48.6, -49.6, -50.6 and -51.5 dBc for 88, 110, 132 and 154 um, while the slow corner went from -72.4 dBc to -59.3 dBc and tt from -58.1 dBc to -70.5 dBc. The transistor is now 153.6 um (16 fingers of 9.6 um, drawn). On its extraction the im3 bench gives -51.4 dBc at fast devices, 3.0 V and 125 C, -54.6 dBc at fast, -59.7 dBc at slow and -70.2 dBc at tt, which also meets the -60 dBc stretch figure. On the edited netlist the crossings of fast devices at 3.0 V gave -57.1 dBc at -40 C and -55.0 dBc at 27 C, and slow devices at 3.6 V gave -59.8 dBc at -40 C and -66.4 dBc at 125 C. ripple_30 at fast rose by up to 0.015 dB and ripple_15 at slow and 125 C fell by 0.006 dB (ac bench, same netlist). The project rows im3_15_fast_low_supply and im3_30_fast_low_supply hold the case.
+25. **IM3 at fast devices and 3.0 V.** No im3 row ran at fast devices with bcs passives at 3.0 V, where im3_15 was -48.6 dBc at 125 C (VTUNE = 1.622 V). In that run the differential IM3 was -70.4 dBc at v1, -48.4 dBc at v2, -51.4 dBc at v3 and -48.6 dBc at the outputs. One extracted gm with bias at that corner, driven with both tones at 250 mV differential each, its outputs held and its G at the filter's 155.6 uS, showed where the products come from. M2's differential current carries -67.1 dBc. About half of it passes through M1, whose current also charges the capacitance of the gp and d1 nodes while M2's gate moves with M2's current (-40.5 dBc at gp), and the rest follows from X's error (-71.5 dBc). The cell's output current carries -69.9 dBc at 3.0 V, -72.1 dBc at 3.3 V and -73.5 dBc at 3.6 V at equal G, and gmbuf alone adds -58.3 dBc in phase. Three attempts were recorded, each run with the im3 and function benches on the extracted gm.
+    1. A wider tuning transistor, so that the 15 MHz setting sits at a lower overdrive, where the division's own third-order term opposes M2's (132 um gave -76.8 dBc in the cell and 176 um -69.6 dBc of the opposite sign). In the filter im3_15 at the failing corner was -49.6, -50.6 and -51.5 dBc at 110, 132 and 154 um, and a drawn 153.6 um transistor gave -51.4 dBc, -54.6 dBc at fast and -70.2 dBc at tt. It lowered the cutoff at VTUNE = VDD/2 to 5.9 MHz at fast and 125 C, where G is 63 uS against 98 uS and the cells' output conductance costs 0.41 dB at v1, so function at fast fell to -1.23 dB. The transistor went back to 88 um.
+    2. A shorter tuning transistor (l = 0.4 um) at 61.6 um, 70.4 um and 79.2 um, whose short channel adds third-order current with the 15 MHz setting moved by only about 50 mV. With the node capacitors of rangmc passband ripple over the corners, section 6, im3_15 at the failing corner was -48.5, -49.1 and -49.7 dBc, and function at fast -0.87, -0.91 and -0.95 dB. Not enough.
+    3. gmbuf's top source at 6000/1.5 um and its folding cascode at 3900 um, to cut the products and the loss that node A's swing (a quarter of the input) makes. gmbuf alone gave -57.6 dBc against -58.3 dBc, and the buffer's pole fell to 118 MHz. Left out.
+
+    The cause is the follower's signal-to-bias ratio (design review W11). In the same cell deck, about 20 percent more current in M1 and M2, taken from the output sinks so that the top source and the power stay as they are, gave -76.8 dBc at an unchanged VTUNE. That change moves the follower sinks, the output sinks and the VCMREF replica, with their layout, and belongs to the cell work on noise, offset and IM3 that follows the fifth-order variant. im3_15_fast_low_supply stays listed with its figure.
 
 ## 2. Test-mode cells
 
@@ -56,7 +61,7 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 12. **CI still costly after the first repairs.** After item 11 and the new setting search (section 4), the ac, noise, im3, testmode and stab benches still took two thirds of 7427a33's CPU time at tt, against the third that was wanted. Single runs at tt, 27 C showed where it went. Every deck paid about 2.7 s to read the netlist and set its devices up before it solved anything. An operating point took about 1.6 s, nearly all of it in ngspice's handling of the 1026 nodesets from the supply ramp (about 1.5 ms for each nodeset and operating point): a Newton step took 78 ms with the nodesets and 4 ms without them. Every AC sweep kept every node of the filter, which took a quarter of a stab deck's time. Gear integration needed small steps in the test and IM3 transients to keep its phase error down. The AC runs of a bench now share one ngspice session that sets VTUNE with alter (tcl/spice.tcl), the 440 nodesets of the kit resistors' thermal nodes and the MIM capacitors' inner nodes are left out (the operating point takes the same 21 Newton steps to the same node voltages), the decks that start from an operating point solve with KLU, AC runs keep only the vectors that they read, each temperature's stab loops are one deck, and the test and IM3 transients run with the trapezoidal rule at 0.7 ns and 0.6 ns: fosc lies closer to a Gear run at 0.25 ns than it did with Gear at 0.5 ns, and IM3 within 0.05 dB of a Gear run at 0.2 ns, as with Gear at 0.4 ns. KLU refused nodesets on three nodes that no device holds with a conductance of its own (the harness's cm and tuneset and gmbuf's rmid), which are left without one; a log with that warning now fails its run, and the supply ramp from 0 V stays on Sparse, where KLU had not passed 0.7 us of 3 us after 300 s. Every figure at tt stayed the same to its printed digits except those of the two changed transients: fosc rose by 0.02 and 0.07 percent, and `make ktest` remade K15 and K30, and IM3 moved by -0.03 dB and +0.08 dB. The session's first version did not wait for its ngspice at the end, so that ngspice's CPU time was missing from the bench's, which made a first comparison look better than it was; the session now ends with the bench and its end is tested. On one machine within one hour, the five benches at tt took 727.7 s of CPU time against 2552.8 s on a clone of 7427a33 (28.5 percent), and in a later sitting, with the 5 ns anchor and the search count of 16, 518.9 s against 1902.2 s (27.3 percent; README, section 5).
 
-13. **KLU stalled the two-tone transient.** On the extraction with the 153.6 um tuning transistor, the im3 bench's transients solved by KLU fell to steps of 30 ps to 100 ps, where the 0.6 ns maximum had held before, and the bench ran past its 30-minute limit at fast and at fast with 3.0 V. The same 0.3 us transient at tt took 145 s with KLU and 7.5 s with Sparse, and Sparse also took 7.3 s on the earlier netlist, where KLU had taken 24 s. The operating points were the same, and small changes of the netlist (the tuning transistor's orientation, its fingers, or the wiring capacitors of either extraction) moved KLU's time by factors of several. The two-tone transient now runs on Sparse: the whole bench at four corners took 59 s on 8 cores, and im3_15 at tt is -70.15 dBc against -70.69 dBc from the slow KLU run. The test-mode transient keeps KLU: the testmode bench took 95 s at tt with it against 115 s with Sparse, and fosc agreed within 0.03 percent at tt, slow and fast.
+13. **KLU stalled the two-tone transient.** On the extraction with a 153.6 um tuning transistor (section 1, item 25), the im3 bench's transients solved by KLU fell to steps of 30 ps to 100 ps, where the 0.6 ns maximum had held before, and the bench ran past its 30-minute limit at fast and at fast with 3.0 V. The same 0.3 us transient at tt took 145 s with KLU and 7.5 s with Sparse, and Sparse also took 7.3 s on the netlist with the 88 um transistor, where KLU took 24 s. The operating points were the same, and small changes of the netlist (the tuning transistor's orientation, its fingers, or the wiring capacitors of either extraction) moved KLU's time by factors of several. The two-tone transient now runs on Sparse: the whole bench at four corners took 59 s on 8 cores, and im3_15 at tt is -70.15 dBc against -70.69 dBc from the slow KLU run. The test-mode transient keeps KLU: the testmode bench took 95 s at tt with it against 115 s with Sparse, and fosc agreed within 0.03 percent at tt, slow and fast.
 
 ## 4. Measurement procedures
 

@@ -35,20 +35,20 @@ The planted layout fault `tests/faults/m1_well_tie.patch` ties the followers' we
 
 The netlist that the filter simulates, `build/pex/gm.spice`, is made in three steps by `make layout`.
 
-1. `signoff extract layout/extract.toml gm` runs Magic's extraction of the GDS, capacitance only, into `build/extracted/gm.spice`. It holds 915 devices, one for each finger and resistor segment, and 2,270 capacitors (2,383 fF in all).
-2. `tools/pex.tcl` joins the fingers of each MOS into one device with summed width, junction areas and perimeters (42 MOS, as in the schematic). It replaces each chain of resistor segments by one segment of the summed length, sharing each joint's capacitors between the two ends by the joint's place along the chain, and removes the 207 pieces of metal that touch no device by the star-mesh transform, which is exact for a node that only capacitors touch. Nets that the layout names are kept, so benches can probe them. The kit's rppd, rhigh and rsil have a contact resistance rz = rzspec/w at each end of each segment, so a merged chain of N segments is given N times the kit's rzspec (read from the kit's resistor model library) and keeps all 2N heads. The heads then keep their own temperature coefficient (tc1rc, -950 ppm/K for rppd against 170 ppm/K for the body) and stay off the sheet-resistance corner, which a longer body would not. The core resistor between xp and xn is 5,007 Ohm at tt and 27 C, as drawn (four segments of the kit's rppd in ngspice), where a merged body alone gave 4,797 Ohm. The result has 84 devices and 518 wiring capacitors (1,799 fF in all). With the fingers joined but before the other two steps, one operating point of the gmloops bench took 303 s, and the ac bench's runs took 534 s to 572 s in a whole run, against 94 s for its longest run on the schematic in the first whole run.
-3. The same tool adds each n-well's junction capacitance to VSS. Magic's extraction rules for the kit leave the n-well junction undefined, so the wells are found in the flattened layout, joined from their tiles, named by Magic's `getnode`, and given C = A cj / (1 + V/vj)^mj + P cjsw / (1 + V/php)^mjsw + Pc cjswc / (1 + V/phpc)^mjswc at V = 2.1 V, the level of X at tt. The last term is the kit's corner sidewall, a fixed Pc = 14.4 um a well, worth 3.42 fF at 2.1 V. The figures (cj = 70.13 aF/um2, mj = 0.3874, vj = 0.3357 V, cjsw = 471.3 aF/um, mjsw = 0.2843, php = 0.6372 V, cjswc = 389.8 aF/um, mjswc = 0.3029, phpc = 0.51 V) are those of the n-well to substrate junction of the kit's isolation box (the ddnwpsub diode of the kit's ngspice diode library, at no drawn spacing), the only such junction that the kit models. They are used here for the well of a pMOS as an estimate. The 31 wells add 697 fF, 34.7 fF of it on each X node.
+1. `signoff extract layout/extract.toml gm` runs Magic's extraction of the GDS, capacitance only, into `build/extracted/gm.spice`. It holds 915 devices, one for each finger and resistor segment, and 2,266 capacitors (2,373 fF in all).
+2. `tools/pex.tcl` joins the fingers of each MOS into one device with summed width, junction areas and perimeters (42 MOS, as in the schematic). It replaces each chain of resistor segments by one segment of the summed length, sharing each joint's capacitors between the two ends by the joint's place along the chain, and removes the 207 pieces of metal that touch no device by the star-mesh transform, which is exact for a node that only capacitors touch. Nets that the layout names are kept, so benches can probe them. The kit's rppd, rhigh and rsil have a contact resistance rz = rzspec/w at each end of each segment, so a merged chain of N segments is given N times the kit's rzspec (read from the kit's resistor model library) and keeps all 2N heads. The heads then keep their own temperature coefficient (tc1rc, -950 ppm/K for rppd against 170 ppm/K for the body) and stay off the sheet-resistance corner, which a longer body would not. The core resistor between xp and xn is 5,007 Ohm at tt and 27 C, as drawn (four segments of the kit's rppd in ngspice), where a merged body alone gave 4,797 Ohm. The result has 84 devices and 516 wiring capacitors (1,789 fF in all). With the fingers joined but before the other two steps, one operating point of the gmloops bench took 303 s, and the ac bench's runs took 534 s to 572 s in a whole run, against 94 s for its longest run on the schematic in the first whole run.
+3. The same tool adds each n-well's junction capacitance to VSS. Magic's extraction rules for the kit leave the n-well junction undefined, so the wells are found in the flattened layout, joined from their tiles, named by Magic's `getnode`, and given C = A cj / (1 + V/vj)^mj + P cjsw / (1 + V/php)^mjsw + Pc cjswc / (1 + V/phpc)^mjswc at V = 2.1 V, the level of X at tt. The last term is the kit's corner sidewall, a fixed Pc = 14.4 um a well, worth 3.42 fF at 2.1 V. The figures (cj = 70.13 aF/um2, mj = 0.3874, vj = 0.3357 V, cjsw = 471.3 aF/um, mjsw = 0.2843, php = 0.6372 V, cjswc = 389.8 aF/um, mjswc = 0.3029, phpc = 0.51 V) are those of the n-well to substrate junction of the kit's isolation box (the ddnwpsub diode of the kit's ngspice diode library, at no drawn spacing), the only such junction that the kit models. They are used here for the well of a pMOS as an estimate. The 31 wells add 693 fF, 34.7 fF of it on each X node.
 
 The estimated wire and well loads of the gm schematic were taken out, and the extraction stands in for them. The extracted capacitance on the nodes that set the cell's response is compared below with those estimates. Each extracted figure is the sum of every capacitor on the node, to any other net, and leaves out the device junctions, which the models compute in both netlists.
 
 | Node | Schematic estimate | Extracted | Of which n-wells |
 |---|---|---|---|
 | X (xp, xn) | 80 fF | 76.6 fF, 76.1 fF | 34.7 fF |
-| A (ap, an) | 20 fF | 114.4 fF, 112.0 fF | none |
+| A (ap, an) | 20 fF | 108.3 fF, 107.3 fF | none |
 | K (kp, kn) | 10 fF | 35.4 fF, 35.3 fF | none |
 | Outputs (OUTP, OUTN) | 25 fF | 104.5 fF, 106.1 fF | 14.8 fF |
 
-X is close to its estimate. Node A carries between five and six times the estimate, mostly the overlap of MT's and MCA's gate straps (vtp 30.6 fF, vcl 9.2 fF) and MT's source (stp 17.5 fF) with its drain straps, because the generator's straps of these wide devices cross each other's fingers. The outputs carry four times the estimate, 42 fF to 44 fF of it to VSS and most of the rest to the output cascode's source and gate (snp 21.5 fF, vcn 20.3 fF). What this did to the filter's rows is in `doc/failures.md`, section 5.
+X is close to its estimate. Node A carries five times the estimate, mostly the overlap of MT's and MCA's gate straps (vtp 30.6 fF, vcl 9.2 fF) and MT's source (stp 17.5 fF) with its drain straps, because the generator's straps of these wide devices cross each other's fingers. The outputs carry four times the estimate, 42 fF to 44 fF of it to VSS and most of the rest to the output cascode's source and gate (snp 21.5 fF, vcn 20.3 fF). What this did to the filter's rows is in `doc/failures.md`, section 5.
 
 ## 5. Kit workarounds
 

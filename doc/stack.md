@@ -88,7 +88,7 @@ The main sizes and their reasons are listed below. Every other device keeps the 
 | M2P, M2N | w=160u l=0.5u ng=32 | V_SDsat 0.26 V at 360 uA, and C_X stays at 141 fF |
 | M1P, M1N | w=80u l=0.5u ng=16 | unchanged, so the well at X keeps its size |
 | MCAP, MCAN | w=240u l=0.5u ng=48 | R_A about 0.45 kOhm, so node A travels less |
-| MTUNE | w=153.6u l=0.5u ng=16 | alpha = 0.074 at VTUNE = 0 V at tt; this wide so that the 15 MHz setting sits at a higher VTUNE, where the current division's third-order term opposes that of M2's current (rangmc design failures, section 1, items 21 and 25) |
+| MTUNE | w=88u l=0.5u ng=16 | alpha = 0.12 at VTUNE = 0 V at tt; this wide so that the 15 MHz setting sits at a higher VTUNE, where the current division adds less IM3 (doc/failures.md, section 1, item 21) |
 | MBP, MBN | w=200u l=1u ng=40 | on vbo at the density of MNO, 220 uA |
 | CLSP, CLSN | w=32u l=32u | 1.5 pF, so the gate of the wider M2 follows d1 and the follower's crossover stays near 300 MHz |
 | MNCP, MNCN | w=360u l=0.5u ng=72 | V_DSsat 0.11 V to 0.17 V at 270 uA |
@@ -116,6 +116,6 @@ The cell's small-signal figures before and after are listed below, from an AC an
 | Noise, VTUNE = 0 V | ff, 3.6 V, 125 C | 9.7 pA/rtHz | 12.6 pA/rtHz |
 | Supply current of one cell | tt | 1.168 mA | 1.162 mA |
 
-The table was taken with the tuning transistor at 44 um. It is now 153.6 um, which lowers alpha at VTUNE = 0 V to 0.074 at tt and leaves G at VTUNE = VDD at 389 uS (one extracted gm with bias, 1 MHz, 24 December 2026).
+The table was taken with the tuning transistor at 44 um. It is now 88 um, which lowers alpha at VTUNE = 0 V to 0.12 at tt (one gm with bias, 1 MHz) and leaves G at VTUNE = VDD unchanged.
 
 Note that the output capacitance rose by about 0.1 pF per side, mostly the wider MNCP, so the filter's node capacitors must be predistorted again. The noise rose because every source in the chain gave up degeneration for headroom. At tt the cell's Gamma is now about 35 (21 before), with the largest shares in RBP (21 percent), RTP (21 percent) and MTP (15 percent).
