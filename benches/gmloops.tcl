@@ -61,8 +61,8 @@ xdut    VDD 0 inp inn v1p v1n VTUNE vcmref vbp vbn vcp vbsh cmin cmout gm_loops
 xr2     v1p v1n 0 rppd w=1u l=18.4u b=0 m=1
 xg3a    VDD 0 v1p v1n l3p l3n VTUNE vcmref vbp vbn vcp vbsh gm
 xg3b    VDD 0 v1p v1n l3p l3n VTUNE vcmref vbp vbn vcp vbsh gm
-xc1p    v1p 0 cap_cmim w=38.8u l=38.8u
-xc1n    v1n 0 cap_cmim w=38.8u l=38.8u
+xc1p    v1p 0 cap_cmim w=36.4u l=36.4u
+xc1n    v1n 0 cap_cmim w=36.4u l=36.4u
 xw1p    v1p 0 cparasitic c=30f
 xw1n    v1n 0 cparasitic c=30f
 xrl     l3p l3n 0 rppd w=1u l=77u b=0 m=1

@@ -411,3 +411,9 @@ W6, W11 and W12 wait for the cell work that follows the fifth-order variant.
      - Three recorded attempts missed or broke function; listed. More
        follower current, in the cell work, gave 6.9 dB in one cell.
      - Rows ``im3_15_fast_low_supply``, ``im3_30_fast_low_supply``.
+   * - W16
+     - ripple_15 1.009 dB at ss, wcs, 3.6 V and 125 C; ripple_30 1.17 dB at
+       ff, bcs, 3.0 V; no row ran there.
+     - moderate
+     - C1, Ca, Cb and the leads chosen again over both supply ends.
+     - Rows ``ripple_15_slow_high_supply`` and three more.

@@ -37,25 +37,27 @@ xg6b    VDD VSS v3p  v3n  v2n  v2p  VTUNE vcmref vbp vbn vcp vbsh gm
 * ----------------------------------------------------------------------------
 * Node capacitors
 * ----------------------------------------------------------------------------
-* Per side, C1 = Ca = 1.8636 G/wc and Cb = 2.5594 G/wc in all, cells and
-* wires included. Besides its MIM, v1 carries about 0.69 pF of the extracted
-* cells and wires per side and v2 about 2.1 pF, five cell outputs among it,
-* as found from the shift of the real pole and of the biquad's w0 with the
-* MIM size in AC runs at tt and 27 C. The biquad's capacitors sit on about
-* 0.5 kOhm of rsil, whose lead offsets the cells' excess phase; rsil is used
-* because its resistance rises with temperature as the cells' lag does. C1,
-* Ca and the lead length were chosen together for the least worst ripple
-* over the corners, temperatures and both settings (doc/ripple.md).
-xc1p    v1p VSS cap_cmim w=38.8u l=38.8u
-xc1n    v1n VSS cap_cmim w=38.8u l=38.8u
-xcap    v2p cap cap_cmim w=28.0u l=28.0u
-xcan    v2n can cap_cmim w=28.0u l=28.0u
-xcbp    v3p cbp cap_cmim w=44.6u l=44.6u
-xcbn    v3n cbn cap_cmim w=44.6u l=44.6u
-xrsap   cap VSS VSS rsil w=1u l=72u b=0 m=1
-xrsan   can VSS VSS rsil w=1u l=72u b=0 m=1
-xrsbp   cbp VSS VSS rsil w=1u l=72u b=0 m=1
-xrsbn   cbn VSS VSS rsil w=1u l=72u b=0 m=1
+* The prototype asks for C1 = Ca = 1.8636 G/wc and Cb = 2.5594 G/wc per
+* side in all, cells and wires included. Besides its MIM, v1 carries about
+* 0.69 pF of the extracted cells and wires per side and v2 about 2.1 pF,
+* five cell outputs among it, as found from the shift of the real pole and
+* of the biquad's w0 with the MIM size in AC runs at tt and 27 C. The
+* biquad's capacitors sit on about 0.5 kOhm of rsil, whose lead offsets the
+* cells' excess phase; rsil is used because its resistance rises with
+* temperature as the cells' lag does. C1, Ca, Cb and the lead length were
+* chosen together for the least worst ripple over the corners,
+* temperatures, both settings and both supply ends (rangmc passband ripple
+* over the corners, section 6).
+xc1p    v1p VSS cap_cmim w=36.4u l=36.4u
+xc1n    v1n VSS cap_cmim w=36.4u l=36.4u
+xcap    v2p cap cap_cmim w=26.5u l=26.5u
+xcan    v2n can cap_cmim w=26.5u l=26.5u
+xcbp    v3p cbp cap_cmim w=47.0u l=47.0u
+xcbn    v3n cbn cap_cmim w=47.0u l=47.0u
+xrsap   cap VSS VSS rsil w=1u l=70u b=0 m=1
+xrsan   can VSS VSS rsil w=1u l=70u b=0 m=1
+xrsbp   cbp VSS VSS rsil w=1u l=70u b=0 m=1
+xrsbn   cbn VSS VSS rsil w=1u l=70u b=0 m=1
 
 * ----------------------------------------------------------------------------
 * Wire loads between cells

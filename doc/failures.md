@@ -63,6 +63,8 @@ Each entry gives what failed, its cause and the fix. Entries are in the order in
 
 13. **KLU stalled the two-tone transient.** On the extraction with a 153.6 um tuning transistor (section 1, item 25), the im3 bench's transients solved by KLU fell to steps of 30 ps to 100 ps, where the 0.6 ns maximum had held before, and the bench ran past its 30-minute limit at fast and at fast with 3.0 V. The same 0.3 us transient at tt took 145 s with KLU and 7.5 s with Sparse, and Sparse also took 7.3 s on the netlist with the 88 um transistor, where KLU took 24 s. The operating points were the same, and small changes of the netlist (the tuning transistor's orientation, its fingers, or the wiring capacitors of either extraction) moved KLU's time by factors of several. The two-tone transient now runs on Sparse: the whole bench at four corners took 59 s on 8 cores, and im3_15 at tt is -70.15 dBc against -70.69 dBc from the slow KLU run. The test-mode transient keeps KLU: the testmode bench took 95 s at tt with it against 115 s with Sparse, and fosc agreed within 0.03 percent at tt, slow and fast.
 
+14. **Ripple at the other supply end.** The node capacitors and the lead had been chosen over the ac bench's corners, which pair slow devices with 3.0 V and fast devices with 3.6 V. ripple_15 was 1.009 dB at slow devices, 3.6 V and 125 C (a droop) and ripple_30 1.17 dB at fast devices, 3.0 V and 125 C (a peak). The higher supply raises every node's common mode with VCMREF, which takes junction capacitance off v2 and lowers Q, and the lower supply does the opposite. Project rows now run the ac bench at those supply ends. C1 became 36.4 um, Ca 26.5 um, Cb 47.0 um and the leads 70 um, which gives ripple_15 0.972 dB there and ripple_30 1.109 dB at worst (rangmc passband ripple over the corners, section 6). ripple_30 stays listed.
+
 ## 4. Measurement procedures
 
 1. **NaN accepted as a number.** `string is double` accepts nan and inf. Every value is checked with a strict decimal pattern.

@@ -67,4 +67,22 @@ A smaller Ca lowers the capacitor-ratio Q, but it also shortens the lead's time 
 | 38.8, 26.5 | 65 | 1.06 dB | 0.98 dB | 31.8 MHz |
 | 38.8, 28.0 | 72 | 1.04 dB | 0.96 dB | 31.1 MHz |
 
-The last is the least worst ripple found, and the filter now holds it (C1 38.8 um, Ca 28.0 um, Cb 44.6 um, rsil 72 um). It leaves 3.6 percent of margin on tune_high at slow, 125 C and 3.0 V. ripple_30 stays listed with the figure of the last whole run. The lead is still a fixed R times C, which cannot follow the cells' lag over the corners and both settings. A lead that tracks the cells (a triode MOS biased from a constant-current replica, about 0.75 dB to 0.85 dB by a fitted model of the review) belongs to the cell work that follows the fifth-order variant.
+The last was the least worst ripple found over those corners, and the filter held it (C1 38.8 um, Ca 28.0 um, Cb 44.6 um, rsil 72 um) until the supply ends of section 6 were added. It leaves 3.6 percent of margin on tune_high at slow, 125 C and 3.0 V. ripple_30 stays listed with the figure of the last whole run. The lead is still a fixed R times C, which cannot follow the cells' lag over the corners and both settings. A lead that tracks the cells (a triode MOS biased from a constant-current replica, about 0.75 dB to 0.85 dB by a fitted model of the review) belongs to the cell work that follows the fifth-order variant.
+
+## 6. Both supply ends
+
+The ac bench's corners pair slow devices with 3.0 V and fast devices with 3.6 V. At each device corner the other supply end moves Q further the same way: slow devices at 3.6 V droop more, and fast devices at 3.0 V peak more. On the sizes of section 5, ripple_15 was 1.009 dB at ss, wcs, 3.6 V and 125 C, and ripple_30 1.17 dB at ff, bcs, 3.0 V and 125 C. Four project rows now hold both settings at those supply ends at every temperature.
+
+AC decks at the bench's VTUNE split the filter into its real pole (from v1) and its biquad (v3 over v1). At ss and 125 C, going from 3.0 V to 3.6 V moves Q from 1.464 to 1.448 at the 15 MHz setting and from 1.558 to 1.518 at the 30 MHz setting, and lowers the real pole against w0. VCMREF, and with it every node, rises with the supply (0.944 V to 1.374 V there), which reverse-biases the cells' output junctions further. Each cell output loses about 8 fF per side, most of it on v2 with its five outputs, so Ca falls against Cb and Q drops. The cells' lag also falls with the supply (2.77 degrees at 3.0 V against 2.63 degrees at 3.6 V at 15 MHz in one extracted gm). Holding VCMREF at its 3.0 V level in a run at 3.6 V took ripple_15 from 1.005 dB to 0.964 dB.
+
+Sizes were screened with fixed-VTUNE decks at all five combinations of device corner and supply end and all temperatures, and three attempts were run with the ac bench itself, the tune bench at slow and the noise bench at fast. The screen showed that a smaller C1, which raises the real pole and lifts the band edge where slow devices droop, with a larger Cb, which lowers Q where fast devices peak, trades the two ends at a better rate than the lead does. The attempts below were run on the extracted gm with a 153.6 um tuning transistor (doc/failures.md, section 1, item 25). Each figure is the worst over tt, slow and fast devices at both supply ends and every temperature.
+
+| No. | C1, Ca, Cb (um a side) | Lead (um) | ripple_15 | ripple_30 | tune_high, slow, 125 C, 3.0 V | noise_30, fast, 125 C |
+|---|---|---|---|---|---|---|
+| start | 38.8, 28.0, 44.6 | 72 | 1.002 dB | 1.194 dB | 31.16 MHz | 654 uV |
+| 6a | 38.0, 28.0, 45.8 | 72 | 0.982 dB | 1.147 dB | 30.66 MHz | 642 uV |
+| 6b | 36.4, 26.5, 47.0 | 70 | 0.965 dB | 1.132 dB | 31.08 MHz | 635 uV |
+| 6c | 36.4, 26.5, 47.6 | 66 | 0.944 dB | 1.164 dB | 30.81 MHz | 631 uV |
+
+Attempt 6b keeps the tuning range and lowers the worst ripple_30 and noise_30, and the filter now holds it. The ripple at tt rises from between 0.63 dB and 0.72 dB to between 0.82 dB and 0.91 dB, the least stopband attenuation falls to 50.0 dB, and the larger response at 9 MHz and 10 MHz moves im3_15 at fast devices, 3.0 V and 125 C from -48.6 dBc to -48.3 dBc. On the present cells (88 um tuning transistor) the ac bench gives ripple_15 at most 0.972 dB (slow devices, 3.6 V, 125 C, against 1.009 dB before) and ripple_30 at most 1.109 dB (fast devices, 3.0 V, 125 C, against 1.170 dB), and ripple_30 at slow devices, 3.6 V and 125 C rose from 1.03 dB to 1.055 dB (`signoff sim signoff/rangmc.toml ac`, 24 December 2026). ripple_30 stays listed. Fixing the supply dependence itself, for example a VCMREF that does not follow VDD, would be cell work.
+
