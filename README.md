@@ -40,7 +40,7 @@ The pins are listed below. Logic levels are those of VDD.
 | INP, INN | input | Differential input, common mode at V(VCM) |
 | OUTP, OUTN | output | Into RL (rppd, 680 Ohm across the outputs) and 2 pF from each output to VSS |
 | VCM | output | Common-mode reference for the driving stage; load 0 nF to 100 nF to VSS and up to 20 uA either way |
-| VTUNE | input | 0 V to VDD; the cutoff falls as VTUNE falls |
+| VTUNE | input | 0 V to VDD. The cutoff depends on VDD - VTUNE and on temperature, so VTUNE must be generated from VDD and set again as the temperature moves; the cutoff falls as VTUNE falls |
 | IREF | input | 50 uA reference current into the IP |
 | TEST | input | High for the test oscillator |
 | SLICE | output | Test oscillator as logic, low while TEST is low; load up to 0.2 pF |
