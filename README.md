@@ -47,24 +47,27 @@ The pins are listed below. Logic levels are those of VDD.
 
 ## 3. Results
 
-The figures below are from the clean-clone CI run of 24 December 2026 on commit c09e3e3 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
+The figures below are from the clean-clone CI run of 25 December 2026 on commit dd2b257 (`signoff run signoff/rangmc.toml` and `signoff run signoff/gm.toml`, `build/signoff/*/report.json`), with every gm instance its extraction. Each figure is the worst over the corners tt, slow and fast and every temperature and supply of the row, with the range where the row has more than one value. The rows named "supply" below hold slow devices at 3.6 V and fast devices at 3.0 V, the supply ends that the slow and fast corners do not run. The source column says which netlists the figure comes from: "extracted" means the extracted gm with the other cells' schematics, and "schematic" means cells that are only schematics. Every row not met is in `signoff/pending`.
 
 | Row | Figure | Limit | Worst (range) | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.96 dB at fast (-0.96 dB to -0.60 dB), -0.75 dB at tt | extracted | met |
+| function_tt, function | 2 MHz gain from power-up | -1 dB to 1 dB | -0.88 dB at fast (-0.88 dB to -0.57 dB), -0.68 dB at tt | extracted | met |
 | tune_low | Cutoff at VTUNE = 0 V | at most 15 MHz | 4.6 MHz at fast, 125 C, 3.0 V (3.8 MHz to 4.6 MHz) | extracted | met |
-| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 31.1 MHz at slow, 125 C, 3.0 V (31.1 MHz to 46.9 MHz) | extracted | met |
-| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.96 dB at slow, 125 C (0.63 dB to 0.96 dB) | extracted | met |
-| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.04 dB at fast, -40 C (0.63 dB to 1.04 dB; 0.72 dB at tt, 0.91 dB at slow) | extracted | missed at fast |
-| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 51.1 dB at slow, -40 C (51.1 dB to 54.6 dB) | extracted | met |
-| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -51.1 dBc at fast (-72.4 dBc to -51.1 dBc), -58.1 dBc at tt | extracted | met; stretch missed |
-| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -66.1 dBc at slow (-73.8 dBc to -66.1 dBc), -69.2 dBc at tt | extracted | met |
-| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 653 uV at fast, 125 C (476 uV to 653 uV) | extracted | missed |
-| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.69 % (K15, fast) and -2.80 % (K30, fast); 0.56 % and 1.29 % at slow | extracted | met |
-| test_k15_typical, test_k30_typical | K15 and K30 at tt against the committed constants (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | -0.0005 % and -0.0004 % | extracted | met |
+| tune_high | Cutoff at VTUNE = VDD | at least 30 MHz | 31.0 MHz at slow, 125 C, 3.0 V (31.0 MHz to 46.9 MHz) | extracted | met |
+| ripple_15 | Passband ripple, 15 MHz setting | at most 1 dB | 0.93 dB at slow, 125 C (0.78 dB to 0.93 dB) | extracted | met |
+| ripple_30 | Passband ripple, 30 MHz setting | at most 1 dB | 1.01 dB at fast, -40 C (0.82 dB to 1.01 dB; 0.86 dB to 0.91 dB at tt, 0.82 dB to 0.96 dB at slow) | extracted | missed at fast, -40 C |
+| ripple_15_slow_high_supply, ripple_15_fast_low_supply | Passband ripple, 15 MHz setting, other supply end (project rows) | at most 1 dB | 0.97 dB at slow devices, 3.6 V, 125 C (0.78 dB to 0.97 dB); 0.91 dB at fast devices, 3.0 V (0.88 dB to 0.91 dB) | extracted | met |
+| ripple_30_slow_high_supply, ripple_30_fast_low_supply | Passband ripple, 30 MHz setting, other supply end (project rows) | at most 1 dB | 1.06 dB at slow devices, 3.6 V, 125 C (0.81 dB to 1.06 dB); 1.11 dB at fast devices, 3.0 V, 125 C (1.07 dB to 1.11 dB) | extracted | missed at slow devices and 125 C, and at fast devices |
+| stopband | Attenuation at 180 MHz, 30 MHz setting | at least 40 dB | 50.0 dB at slow, -40 C (50.0 dB to 53.6 dB) | extracted | met |
+| im3_15 | IM3, 9 MHz and 10 MHz, 15 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -50.8 dBc at fast (-71.9 dBc to -50.8 dBc), -58.0 dBc at tt | extracted | met; stretch missed |
+| im3_30 | IM3, 30 MHz setting | at most -50 dBc (stretch -60 dBc at tt) | -64.6 dBc at slow (-71.4 dBc to -64.6 dBc), -69.4 dBc at tt | extracted | met |
+| im3_15_fast_low_supply, im3_30_fast_low_supply | IM3 at fast devices, bcs passives, 3.0 V and 125 C (project rows) | at most -50 dBc | -48.3 dBc (15 MHz setting) and -64.5 dBc (30 MHz setting) | extracted | missed at 15 MHz |
+| noise_30 | Output noise, 10 kHz to 90 MHz, 30 MHz setting | at most 400 uV | 634 uV at fast, 125 C (463 uV to 634 uV) | extracted | missed |
+| test_ratio_15, test_ratio_30 | K15 and K30 deviation from their typical values | 5 % | -0.50 % (K15, fast) and -2.69 % (K30, fast); 0.41 % and 1.15 % at slow | extracted | met |
+| test_k15_typical, test_k30_typical | K15 and K30 at tt against the committed constants (`benches/ktest.tcl`, remade by `make ktest` on the extraction) | 0.5 % | -0.0004 % and 0.0001 % | extracted | met |
 | power | Power, TEST low, tt | at most 60 mW | 56.9 mW | extracted | met |
 | pm_follower | Least follower-loop phase margin | at least 55 degrees | 76.8 degrees at slow, -40 C (76.8 to 78.8 degrees) | extracted | met |
-| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 68.9 degrees at slow, -40 C (68.9 to 74.6 degrees) | extracted | met |
+| pm_cmfb | Least CMFB phase margin | at least 55 degrees | 67.8 degrees at slow, -40 C (67.8 to 73.8 degrees) | extracted | met |
 | gm_loops | Least loop phase margin of one gm (signoff/gm.toml) | at least 55 degrees | 75.6 degrees at tt, -40 C (75.6 to 78.4 degrees) | extracted | met, SIGNOFF PASS |
 | buffer_pole | Buffer load pole | at least 150 MHz | 153.2 MHz at slow, 125 C | schematic | met |
 | model_fc | Model against transistors, cutoff | at most 3 % | no model yet | none | open |
@@ -74,12 +77,12 @@ The figures below are from the clean-clone CI run of 24 December 2026 on commit 
 | startup_sink | Least net sink of a node above the window (project row) | at least 20 uA | 101 uA at slow, -40 C (101 uA to 197 uA) | extracted | met |
 | pulldown_off | Largest latch pull-down current at 0.40 V per side (project row) | at most 1 uA | 9.4e-6 uA at slow, 125 C | extracted | met |
 | vcm_load | VCM shift at 20 uA (project row) | at most 10 mV | 6.4 mV at slow, 125 C | schematic | met |
-| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 206 mV and 242 mV at slow | extracted | met |
+| test_v3_15, test_v3_30 | Peak v3 per side in TEST mode (project rows) | at most 300 mV | 197 mV and 230 mV at slow | extracted | met |
 | test_edges_15, test_edges_30 | SLICE edges in the 1 us window (project rows) | at least 10 | 13 and 24 | extracted | met |
-| function_residual | What the fitted 2 MHz sine leaves (project row) | at most 1 % | 0.064 % at fast | extracted | met |
-| function_vcm_load | Largest node common mode from VCMREF with 100 nF on VCM and the inputs still near ground (project row) | at most 200 mV | 27.8 mV at slow | extracted | met |
+| function_residual | What the fitted 2 MHz sine leaves (project row) | at most 1 % | 0.065 % at fast | extracted | met |
+| function_vcm_load | Largest node common mode from VCMREF with 100 nF on VCM and the inputs still near ground (project row) | at most 200 mV | 27.9 mV at slow | extracted | met |
 
-The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only: over 30 mismatch samples at tt, 3 sigma of the output offset is -474 mV to +523 mV at VTUNE = 0 V, -151 mV to +167 mV at VDD/2 and -32 mV to +33 mV at VDD (extracted; the cure waits for the cell work, design review W6). The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md` and the ripple attempts in `doc/ripple.md`.
+The output common mode of gmbuf sits 0.13 V to 0.36 V above VCMREF, so the IP's outputs are not at V(VCM). The offset rows are reported only: over 30 mismatch samples at tt, 3 sigma of the output offset is -474 mV to +523 mV at VTUNE = 0 V, -151 mV to +167 mV at VDD/2 and -32 mV to +33 mV at VDD (extracted; the cure waits for the cell work, design review W6). The chain budget of the 3.0 V stack is in `doc/stack.md`, the start-up analysis in `doc/startup.md`, the noise attempts in `doc/noise.md`, the ripple attempts in `doc/ripple.md` and the IM3 attempts at fast devices and 3.0 V in `doc/failures.md`, section 1, item 25.
 
 ## 4. Use
 
@@ -97,32 +100,32 @@ The test command, which `.ci/run` calls, netlists the cells, builds and extracts
 
 `make ktest` remakes `benches/ktest.tcl`, the typical test-mode ratios K15 and K30, from the testmode bench at the typical corner. It must be run after any change that moves the ratios.
 
-`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI, and both were run on 24 December 2026 on the extracted gm (commit 39b6fc9). Over the 10 samples the mean K15 is 0.86870 with a sigma of 0.90 percent and the mean K30 is 0.82987 with a sigma of 0.63 percent; the means lie 0.29 percent and 0.04 percent below the committed K15 = 0.87126 and K30 = 0.83023 (the record compares them with the constants committed when it was made, 0.87125 and 0.83058, before `make ktest` was run again with the 5 ns anchor), about one standard error of ten samples or less (0.28 percent and 0.20 percent). At the crossings the windows are short at ss devices with low R and C at 3.0 V, and at ff devices with high R and C and 3.6 V the 2 MHz gain is -1.04 dB at 125 C and startup_sink misses on the output nodes only; `signoff/pending` gives each with its analysis. The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value (-3.5 percent to +4.6 percent, inside the 5 percent of test_ratio_15 and test_ratio_30).
+`make crossings` runs each block's shortest bench at the corner crossings of `tools/crossings.toml` (fast devices at 3.0 V and 125 C, and each device corner against the opposite passives) and writes `doc/records/crossings.md`. `make kspread` runs the testmode bench over 10 fixed-seed mismatch samples at tt and writes `doc/records/kspread.md`. Both are outside CI, and both were run on 24 December 2026 on the extracted gm (commit 39b6fc9). Over the 10 samples the mean K15 is 0.86870 with a sigma of 0.90 percent and the mean K30 is 0.82987 with a sigma of 0.63 percent; the means lie 0.29 percent and 0.04 percent below the constants of that netlist, K15 = 0.87126 and K30 = 0.83023 (the record compares them with the constants committed when it was made, 0.87125 and 0.83058, before `make ktest` was run again with the 5 ns anchor; the node capacitors have changed since, and the committed constants are now 0.85998 and 0.82043), about one standard error of ten samples or less (0.28 percent and 0.20 percent). At the crossings the windows are short at ss devices with low R and C at 3.0 V, and at ff devices with high R and C and 3.6 V the 2 MHz gain is -1.04 dB at 125 C and startup_sink misses on the output nodes only; `signoff/pending` gives each with its analysis. The rows test_k15_typical and test_k30_typical hold at tt only; at a crossing they show how far K moves from its typical value (-3.5 percent to +4.6 percent, inside the 5 percent of test_ratio_15 and test_ratio_30).
 
 ## 5. Benches
 
-The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 kOhm and TEST through 1 kOhm with 1 ns edges, feed IREF with 50 uA, and load VCM with a kit nMOS mirror that sinks 20 uA, with 0 nF or 100 nF beside it; IREF and VTUNE scale with the supply, so that they rise with it in a supply ramp. The outputs carry RL and 2 pF of cap_cmim per side and SLICE 0.2 pF (`benches/harness.spice`). Each command bench first ramps the supply from 0 V over 1 us and takes the node voltages at 3 us as the nodesets of its later decks. The 15 MHz and 30 MHz settings are found by each bench's own search at its corner and temperature: secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target, until fc lies within 0.05 percent of the target, and a bench fails when its setting's cutoff is more than 0.2 percent off. All the AC sweeps of a bench come from one ngspice session that sets VTUNE with alter (`tcl/spice.tcl`). The decks that start from an operating point solve with KLU; the supply ramps and the noise analysis keep Sparse. The benches are listed below with their time in the last whole run.
+The benches drive the inputs through 50 Ohm per leg at V(VCM), VTUNE through 1 kOhm and TEST through 1 kOhm with 1 ns edges, feed IREF with 50 uA, and load VCM with a kit nMOS mirror that sinks 20 uA, with 0 nF or 100 nF beside it; IREF and VTUNE scale with the supply, so that they rise with it in a supply ramp. The outputs carry RL and 2 pF of cap_cmim per side and SLICE 0.2 pF (`benches/harness.spice`). Each command bench first ramps the supply from 0 V over 1 us and takes the node voltages at 3 us as the nodesets of its later decks. The 15 MHz and 30 MHz settings are found by each bench's own search at its corner and temperature: secant steps on log fc against VTUNE, each from one AC sweep from a thousandth to four times the target, until fc lies within 0.05 percent of the target, and a bench fails when its setting's cutoff is more than 0.2 percent off. All the AC sweeps of a bench come from one ngspice session that sets VTUNE with alter (`tcl/spice.tcl`). The AC, stab and test-mode decks solve with KLU; the supply ramps, the noise analysis and the two-tone transients keep Sparse. The benches are listed below with their time in the last whole run.
 
 | Bench | Method | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2, single-bin DFT over whole periods | 3 | 96 s | 277 s |
-| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD in one session, 3.0 V and 3.6 V | 18 | 33 s | 457 s |
-| ac | Tcl, searches for both settings and the fine sweeps to 6 fc, in one session | 9 | 34 s | 272 s |
-| im3 | Tcl, searches, the two settings' two-tone transients side by side (trapezoidal rule, 0.6 ns), single-bin DFT from 0.5 us to 1.5 us | 3 | 77 s | 217 s |
-| noise | Tcl, search, .noise from 10 kHz to 90 MHz (Sparse), each device's named sources summed | 9 | 45 s | 290 s |
-| testmode | Tcl, searches, the two settings' transients side by side with TEST rising and a seeded 50 ns kick (trapezoidal rule, 0.7 ns), SLICE edges from 2 us to 3 us after TEST | 3 | 127 s | 372 s |
-| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 14 s | 14 s |
-| stab | Tcl, one deck a temperature: Tian's two injections at every distinct loop, the gm followers and the CMFB of v1, v2 and v3 at VTUNE = 0 V and VDD, the buffer's two loops and the replica once, the replica also with 100 nF on VCM; G3b, G5b and G6b share the loops of G3a, G5a and G6a, identical cells with the same inputs on the same node | 9 | 84 s | 637 s |
-| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 6 s |
-| offset | deck, supply ramp, 30 mismatch samples, output offset at VTUNE = 0 V, VDD/2 and VDD in each | 33 | 21 s | 579 s |
-| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 3 s | 34 s |
-| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 4 s |
-| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 21 s | 89 s |
-| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net, VTUNE = 0 V and VDD side by side | 9 | 17 s | 109 s |
+| function | deck, supply ramp from 0 V, inputs to VDD and back, 2 MHz tone at VTUNE = VDD/2, single-bin DFT over whole periods | 3 | 99 s | 246 s |
+| tune | Tcl, supply ramp, AC at VTUNE = 0 V and VDD in one session, 3.0 V and 3.6 V | 18 | 31 s | 416 s |
+| ac | Tcl, searches for both settings and the fine sweeps to 6 fc, in one session | 15 | 39 s | 478 s |
+| im3 | Tcl, searches, the two settings' two-tone transients side by side (trapezoidal rule, 0.6 ns, Sparse), single-bin DFT from 0.5 us to 1.5 us | 4 | 86 s | 314 s |
+| noise | Tcl, search, .noise from 10 kHz to 90 MHz (Sparse), each device's named sources summed | 9 | 50 s | 343 s |
+| testmode | Tcl, searches, the two settings' transients side by side with TEST rising and a seeded 50 ns kick (trapezoidal rule, 0.7 ns), SLICE edges from 2 us to 3 us after TEST | 3 | 141 s | 423 s |
+| power | deck, supply ramp, mean supply current over the last microsecond | 1 | 18 s | 18 s |
+| stab | Tcl, one deck a temperature: Tian's two injections at every distinct loop, the gm followers and the CMFB of v1, v2 and v3 at VTUNE = 0 V and VDD, the buffer's two loops and the replica once, the replica also with 100 nF on VCM; G3b, G5b and G6b share the loops of G3a, G5a and G6a, identical cells with the same inputs on the same node | 9 | 96 s | 701 s |
+| buffer | deck, gmbuf and bias with the output load, AC | 9 | 1 s | 7 s |
+| offset | deck, supply ramp, 30 mismatch samples, output offset at VTUNE = 0 V, VDD/2 and VDD in each | 33 | 25 s | 655 s |
+| window | Tcl around a deck, DC sweep of gm and gmbuf inputs and outputs to 0.40 V per side, at 3.0 V and 3.6 V | 18 | 3 s | 36 s |
+| vcm | deck, bias alone, 20 uA sunk and sourced at VCM | 9 | 1 s | 3 s |
+| startup | Tcl around a deck, every node and input held at one common-mode level from VCMREF to VDD, and a differential sweep of 0.40 V per side | 9 | 23 s | 101 s |
+| gmloops (signoff/gm.toml) | Tcl, one extracted gm where G1 sits, Tian's two injections at M2's gates and the CMFB sense net, VTUNE = 0 V and VDD side by side | 9 | 14 s | 92 s |
 
-The times are wall times of each run, taken from its run folder by `tools/runtimes.tcl`, in the clean-clone CI run of 24 December 2026 on commit c09e3e3, on a machine of this kind with 8 cores (AMD EPYC), to itself but for a 25 s build of another clone. That CI run (`.ci/run` with an empty HOME) took 551 s of wall time and 3491 s of CPU time (58 CPU minutes, user and system, by /usr/bin/time), of which 419 s of wall time were the filter's spec check; its longest run was testmode at 127 s. The CI run of 7427a33 on a slower machine of this kind had taken 57 minutes and 355 CPU minutes, with testmode stopped at its 30 minute limit.
+The times are wall times of each run, taken from its run folder by `tools/runtimes.tcl`, in the clean-clone CI run of 25 December 2026 on commit dd2b257, on a machine of this kind with 8 cores, to itself. That CI run (`.ci/run` with an empty HOME) took 626 s of wall time and 3999 s of CPU time (67 CPU minutes, user and system, by /usr/bin/time), of which 495 s of wall time were the filter's spec check; its longest run was testmode at 141 s, so a machine four times slower stays under a third of the 30 minute bench limit. On 2 cores the same CPU time would take about 34 minutes, above the 30 minutes that CI aims at; no 2-core machine was tried. The earlier CI run of c09e3e3 took 551 s and 58 CPU minutes before the six ac runs and the im3 run of the supply-end rows were added, and the CI run of 7427a33 on a slower machine of this kind had taken 57 minutes and 355 CPU minutes, with testmode stopped at its 30 minute limit.
 
-The CPU time of the five costliest benches at tt was measured on one machine within one hour: `signoff sim signoff/rangmc.toml BENCH --corner tt -j 1` for ac, noise, im3, testmode and stab side by side, each timed by /usr/bin/time (user and system), on a clone of 7427a33 from 07:51 to 08:03 UTC and on a clone of c09e3e3, the commit of the CI run above, from 08:03 to 08:05 UTC on 24 December 2026 (8 cores).
+The CPU time of the five costliest benches at tt was measured on one machine within one hour: `signoff sim signoff/rangmc.toml BENCH --corner tt -j 1` for ac, noise, im3, testmode and stab side by side, each timed by /usr/bin/time (user and system), on a clone of 7427a33 from 07:51 to 08:03 UTC and on a clone of c09e3e3, the commit of the previous CI run, from 08:03 to 08:05 UTC on 24 December 2026 (8 cores).
 
 | Bench at tt | 7427a33 (s) | c09e3e3 (s) | Share |
 |---|---|---|---|
