@@ -159,8 +159,7 @@ proc bench::table {name} {
 # decks). ngspice's noise analysis refuses KLU, so the noise deck keeps
 # Sparse, and so do the supply ramps from 0 V: from zero supply, KLU fell to
 # steps of 0.25 ns and had not reached 0.7 us of the 3 us ramp after 300 s,
-# where Sparse took 10 s. The two-tone transient keeps Sparse too, which
-# was three times faster there and never fell to KLU's 30 ps steps.
+# where Sparse took 10 s.
 proc bench::klu {} {
     return ".options klu"
 }
